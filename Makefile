@@ -1,0 +1,55 @@
+# poisevtc make flow
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+HOME ?= /tmp
+CORNER ?= tt
+CONFIG := signoff/poisevtc.toml
+CELLS := bias ota cmfb fbnet sampler vtc_core arbiter clockgen
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+SIM = signoff sim $(CONFIG)
+RUNS = build/signoff/poisevtc.sim
+
+.PHONY: all netlist sim mc trim model layout test test-tcl signoff clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# Make the leaf netlists from their schematics
+build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem --netlist_filename $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+# Run the stepped ramp and show each sample
+sim: netlist
+	$(SIM) ramp --corner $(CORNER)
+	@grep -h -E '^(step|conversion_errors|gain|linearity|buffer_gain|track_error|power)' $(RUNS).ramp/spec/ramp/$(CORNER)/*.log
+
+# Run the fixed-seed mismatch samples of the offset bench
+mc: netlist
+	$(SIM) offset --corner tt
+
+# Run the production trim at one corner
+trim: netlist
+	$(SIM) trim --corner $(CORNER)
+	@grep -h -E '^(code|trim_code|gain|linearity|step)' $(RUNS).trim/spec/trim/$(CORNER)/*.log
+
+model:
+	@echo "make model: the behavioural model is not built yet (listed in signoff/pending)"; exit 1
+
+layout:
+	@echo "make layout: the drawn vtc_core is not built yet (listed in signoff/pending)"; exit 1
+
+test-tcl:
+	tclsh tests/run.tcl
+
+signoff: netlist
+	signoff run $(CONFIG)
+
+test: netlist test-tcl signoff
+
+clean:
+	rm -rf build

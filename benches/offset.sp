@@ -1,0 +1,20 @@
+poisevtc input offset
+
+.include $ROOT/spice/poisevtc.spice
+.include $ROOT/benches/harness.sp
+
+* three settling conversions, then 0 mV and +100 mV
+vinp vinp_src 0 pwl(0n 0.9 1874.5n 0.9 1875.5n 0.95)
+vinn vinn_src 0 pwl(0n 0.9 1874.5n 0.9 1875.5n 0.85)
+
+.save v(clk) v(xdut.trk) v(vinp) v(vinn) v(outp) v(outn) v(sign)
+.tran 0.1n 2.52u
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata offset.txt v(clk) v(xdut.trk) v(vinp) v(vinn) v(outp) v(outn) v(sign)
+.endc
+.end

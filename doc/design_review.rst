@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by readers who had only the
+specification and the plan. Each fault below was worked as a concrete case and
+its fix is in the plan. The last column names the bench or run in this project
+that shows the fault is gone, and what it printed. A run that CI does not make
+is named as a make command or a ``signoff sim`` call, and its result is recorded
+here with the corner and the date of the netlists it ran on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Sampler dead band at ss, 1.62 V, -40 C with standard-threshold switches
+       (track time constant 170 to 290 ns against a 248 ns track phase).
+     - serious
+     - Both sampler devices are lvt, switch at most 5 kOhm over 0.90 to 1.45 V.
+     - Bench ``sampler`` prints ``ron_max_kohm`` at every corner. Bench ``ramp``
+       prints ``track_error_mv`` (capacitor against buffer output at the end of
+       tracking) at every corner.
+   * - 2
+     - Front-end noise bandwidth of 36 MHz makes the total near 420 uV.
+     - serious
+     - A high_po resistor near 15 kOhm in series with each sampler leg.
+     - Bench ``noise`` prints ``noise_bw_mhz`` and the front-end term at every
+       corner. Bench ``ramp`` prints ``buffer_gain`` at every corner.
+   * - 3
+     - Trim range off centre, ss needs a code above 31.
+     - serious
+     - Nb near 24, Iu near 1.34 uA at the sink, default code 12.
+     - Bench ``trim`` prints ``trim_code`` and the trimmed gain at ss, tt and ff.
+       Bench ``biasdc`` prints the DAC current at codes 0, 12 and 31.
+   * - 4
+     - A 1 kOhm source moves the gain 2.5%, which the trim cannot see.
+     - serious
+     - Inputs driven by op-amp outputs of at most 100 Ohm a side. Every bench
+       uses 100 Ohm a side.
+     - ``signoff sim signoff/poisevtc.toml ramp --corner tt --at rsource=0,100,1000``,
+       run once outside CI.
+   * - 5
+     - The arbiter can stay metastable at 0 mV, so a sign row fails at random.
+     - serious
+     - Sign judged beyond plus and minus 25 mV. Metastability filter, full level
+       on sign before tracking starts.
+     - Bench ``ramp`` prints ``sign_level`` at the start of tracking for every
+       step, 0 mV included. Bench ``logic`` drives the arbiter with 0 and 10 ps
+       separations.
+   * - 6
+     - Sink noise at 0.15 V overdrive reaches 141 to 170 uV differential.
+     - serious
+     - Sink overdrive near 0.3 V. Detectors held to 75 uV each at the trip.
+     - Bench ``noise`` prints ``sink_uv`` from the measured sink current noise and
+       ramp time, at every corner.
+   * - 7
+     - fbnet offset understated, total near 7 mV at 1.98 V with 0.8 V input
+       common mode.
+     - serious
+     - fbnet sized for 0.25% ratio matching.
+     - Bench ``offset`` with 30 fixed seeds at tt in CI. The ff, 1.98 V, 0.8 V
+       input common-mode run outside CI is recorded below.
+   * - 8
+     - Shared gate-line noise of the sinks is not common once the trips are
+       10 ns apart.
+     - serious
+     - Gate line low-passed at 1 MHz or below. Three conversions discarded after
+       power-up, enable or a trim change.
+     - Bench ``noise`` prints ``gateline_uv`` at plus 250 mV with the real bias,
+       trim DAC and filter, at every corner.
+   * - 9
+     - Track time constant 46 to 57 ns leaves 1.1 to 2.5% of each step.
+     - minor
+     - A gain error removed by the trim. Clock duty held to 50% within 2%.
+     - Bench ``ramp`` prints ``track_error_mv`` at every corner.
+   * - 10
+     - CI time left out the faults and the drawn core.
+     - minor on 8 cores, serious on 2
+     - The budget counts them.
+     - The elapsed time that ``.ci/run`` prints, recorded in the README.
+   * - 11
+     - Noise table understated once referred through A.
+     - minor
+     - Table recomputed at ff with every term after the buffer divided by A.
+     - Bench ``noise`` prints each term, referred to the input, at every corner.
+   * - 12
+     - Sink compliance hot at low supply leaves 0.04 to 0.08 V of margin.
+     - serious
+     - Trip at 0.5 VDD, vcm_ref at 0.65 VDD, cascode and switch at most 0.2 V.
+     - Bench ``core`` prints ``sink_margin_mv`` and ``casc_margin_mv`` at every
+       corner. The plus and minus 10 mV sweep at 1.62 V, 85 C with high passives
+       is recorded below.

@@ -1,0 +1,45 @@
+* poisevtc top level
+
+.subckt poisevtc vinp vinn clk en trim0 trim1 trim2 trim3 trim4 outp outn sign vdd vss
+
+* bias and trim
+xbias en trim0 trim1 trim2 trim3 trim4 iref ibc ibota ibcmfb vcm_ref vdd vss bias
+
+* input buffer
+xfbnet vinp vinn inp inn bufp bufn fbnet
+xota inp inn bufp bufn cmc ibota vdd vss ota
+xcmfb bufp bufn vcm_ref cmc ibcmfb vdd vss cmfb
+
+* samplers and converter pair
+xsampler bufp bufn capp capn trk trkb vdd vss sampler
+xcore capp capn win iref ibc donep donen vdd vss vtc_core
+
+* arbiter and clocks
+xarbiter donep donen win en outp outn sign vdd vss arbiter
+xclockgen clk en trk trkb win vdd vss clockgen
+
+* wire loads, estimated
+* summing nodes, short runs beside the OTA
+cw_inp inp vss 10f
+cw_inn inn vss 10f
+* buffer outputs to the samplers, across the core
+cw_bufp bufp vss 40f
+cw_bufn bufn vss 40f
+* capacitor tops and detector inputs
+cw_capp capp vss 25f
+cw_capn capn vss 25f
+* switch and steering gate lines, along the core
+cw_trk trk vss 40f
+cw_trkb trkb vss 40f
+cw_win win vss 40f
+* trimmed reference into the core's mirror
+cw_iref iref vss 30f
+* done lines to the arbiter
+cw_donep donep vss 15f
+cw_donen donen vss 15f
+* pulse outputs to the pins
+cw_outp outp vss 20f
+cw_outn outn vss 20f
+cw_sign sign vss 20f
+
+.ends poisevtc

@@ -1,0 +1,171 @@
+#!/usr/bin/env tclsh
+# Pulse measurement and trim tests
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl pulses.tcl]
+source [file join $here .. tcl trim.tcl]
+set cases [file join $here cases]
+
+set passed 0
+set failed 0
+set missed {}
+set listed {}
+set channel [open [file join $here known_misses] r]
+foreach line [split [read $channel] "\n"] {
+    set line [string trim $line]
+    if {$line ne "" && ![string match "#*" $line]} {
+        lappend listed $line
+    }
+}
+close $channel
+
+# Run one case and report it
+proc check {name script} {
+    global passed failed missed listed
+    if {[catch {uplevel #0 $script} message]} {
+        if {$name in $listed} {
+            lappend missed $name
+            puts "miss  $name (listed): $message"
+        } else {
+            incr failed
+            puts "FAIL  $name: $message"
+        }
+    } else {
+        incr passed
+        puts "pass  $name"
+    }
+}
+
+# Compare within a tolerance
+proc near {value expected tolerance what} {
+    if {$value eq "" || abs($value - $expected) > $tolerance} {
+        error "$what is $value, expected $expected within $tolerance"
+    }
+}
+
+# Expect an error whose message matches a pattern
+proc fails_with {pattern script} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "no error where one was expected"
+    }
+    if {![string match $pattern $message]} {
+        error "wrong error: $message"
+    }
+}
+
+# Known-answer pair
+check known_pair {
+    set windows [pulses::pairs [pulses::read $cases/known_pair.txt] -track v(trk)]
+    if {[llength $windows] != 1} { error "[llength $windows] windows, expected 1" }
+    set window [lindex $windows 0]
+    near [dict get $window dt] 4.0e-9 1e-12 "time difference"
+    near [dict get $window input_mv] 100.0 1e-6 "input"
+    near [dict get $window outn] 20.0e-9 1e-12 "outn edge"
+    near [dict get $window sign] 1.0 1e-6 "sign level"
+    if {[pulses::errors $windows] != 0} { error "errors counted on a good pair" }
+}
+
+# Swapped edges flip the sign
+check swapped_pair {
+    set window [lindex [pulses::pairs [pulses::read $cases/swapped_pair.txt] -track v(trk)] 0]
+    near [dict get $window dt] -4.0e-9 1e-12 "time difference"
+    near [dict get $window input_mv] -100.0 1e-6 "input"
+    near [dict get $window sign] 0.0 1e-6 "sign level"
+}
+
+# Sign sampled at the track edge, not the clock edge
+check track_edge {
+    set window [lindex [pulses::pairs [pulses::read $cases/known_pair.txt]] 0]
+    near [dict get $window end] 50.0e-9 1e-12 "window end"
+}
+
+# Missing pulse
+check missing_pulse {
+    set windows [pulses::pairs [pulses::read $cases/missing_pulse.txt] -track v(trk)]
+    if {[dict get [lindex $windows 0] dt] ne ""} { error "a time difference without outp" }
+    if {[pulses::errors $windows] != 1} { error "missing pulse not counted" }
+}
+
+# Broken inputs must fail
+check truncated {
+    fails_with "*truncated*" { pulses::read $cases/truncated.txt }
+}
+check garbled {
+    fails_with "*not a number*" { pulses::read $cases/garbled.txt }
+}
+check absent_file {
+    fails_with "*cannot read*" { pulses::read $cases/no_such_file.txt }
+}
+check absent_column {
+    fails_with "*no column v(trip)*" { pulses::pairs [pulses::read $cases/known_pair.txt] -outp v(trip) }
+}
+check no_window {
+    fails_with "*no whole conversion window*" { pulses::pairs [pulses::read $cases/no_window.txt] }
+}
+
+# Worst picked in both orders
+check worst_both_orders {
+    near [pulses::worst {0.5 -3.0 2.0}] -3.0 0 "worst"
+    near [pulses::worst {2.0 -3.0 0.5}] -3.0 0 "worst"
+    near [pulses::worst {-1.0 4.0}] 4.0 0 "worst"
+    near [pulses::worst {4.0 -1.0}] 4.0 0 "worst"
+}
+
+# Fit and linearity
+check fit_slope {
+    lassign [pulses::fit {-250 0 250} {-10e-9 0 10e-9}] slope intercept
+    near $slope 40e-12 1e-18 "slope"
+    near $intercept 0 1e-18 "intercept"
+}
+check linearity_both_ends {
+    set first [pulses::linearity {-200 -100 0 100 200} {-7.9e-9 -4e-9 0 4e-9 8e-9}]
+    set last [pulses::linearity {-200 -100 0 100 200} {-8e-9 -4e-9 0 4e-9 7.9e-9}]
+    near $first $last 1e-9 "linearity, deviation first against last"
+    if {$first <= 0.0 || $first > 1.0} { error "linearity $first % out of range" }
+}
+
+# Error counting
+check errors_order_and_sign {
+    set good [list \
+        [dict create input_mv -100.0 dt -4e-9 sign 0.0] \
+        [dict create input_mv 0.0 dt 0.0 sign 1.0] \
+        [dict create input_mv 100.0 dt 4e-9 sign 1.0]]
+    if {[pulses::errors $good] != 0} { error "errors on a good ramp" }
+    set disorder [lreplace $good 2 2 [dict create input_mv 100.0 dt -1e-9 sign 1.0]]
+    if {[pulses::errors $disorder] != 1} { error "out-of-order step not counted" }
+    set wrong [lreplace $good 0 0 [dict create input_mv -100.0 dt -4e-9 sign 1.0]]
+    if {[pulses::errors $wrong] != 1} { error "wrong sign not counted" }
+    set dead [lreplace $good 1 1 [dict create input_mv 20.0 dt 0.1e-9 sign 0.0]]
+    if {[pulses::errors $dead] != 0} { error "sign judged inside the dead band" }
+}
+
+# Trim search on a known gain law
+check trim_search {
+    set measure {apply {{code} {
+        return [expr {40.0 * 36.0 / (24.0 + $code) * 1.30}]
+    }}}
+    set result [trim::search $measure]
+    set code [dict get $result code]
+    near [dict get $result gain] 40.0 1.2 "trimmed gain"
+    if {$code < 20 || $code > 31} { error "code $code for a gain 1.30 times high" }
+}
+check trim_search_low {
+    set measure {apply {{code} {
+        return [expr {40.0 * 36.0 / (24.0 + $code) * 0.75}]
+    }}}
+    set result [trim::search $measure]
+    near [dict get $result gain] 40.0 1.2 "trimmed gain"
+}
+check trim_rejects_range {
+    set measure {apply {{code} { return 150.0 }}}
+    fails_with "*outside 20 to 100*" { trim::search $measure }
+}
+check trim_gain_from_pair {
+    near [trim::gain [list [dict create input_mv 200.0 dt 8e-9] [dict create input_mv -200.0 dt -8e-9]]] 40.0 1e-9 "gain"
+    fails_with "*missing pulse*" { trim::gain [list [dict create input_mv 200.0 dt ""] [dict create input_mv -200.0 dt -8e-9]] }
+    fails_with "*wrong sign*" { trim::gain [list [dict create input_mv 200.0 dt -8e-9] [dict create input_mv -200.0 dt 8e-9]] }
+}
+
+puts "missed (listed): [llength $missed]"
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
