@@ -7,7 +7,7 @@ poisevtc input offset
 vinp vinp_src 0 pwl(0n 0.9 1874.5n 0.9 1875.5n 0.95)
 vinn vinn_src 0 pwl(0n 0.9 1874.5n 0.9 1875.5n 0.85)
 
-.save v(clk) v(xdut.trk) v(vinp) v(vinn) v(outp) v(outn) v(sign)
+.save v(clk) v(xdut.trk) v(vinp_src) v(vinn_src) v(outp) v(outn) v(sign)
 .tran 0.1n 2.52u
 
 .control
@@ -15,6 +15,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata offset.txt v(clk) v(xdut.trk) v(vinp) v(vinn) v(outp) v(outn) v(sign)
+wrdata offset.txt v(clk) v(xdut.trk) v(vinp_src) v(vinn_src) v(outp) v(outn) v(sign)
 .endc
 .end

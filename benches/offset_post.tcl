@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] .. tcl pulses.tcl]
 
 set wave [pulses::read [file join $env(SIGNOFF_DIR) offset.txt]]
-set windows [pulses::pairs $wave -track v(xdut.trk) -vdd $env(SIGNOFF_VDD)]
+set windows [pulses::pairs $wave -track v(xdut.trk) -vinp v(vinp_src) -vinn v(vinn_src) -vdd $env(SIGNOFF_VDD)]
 if {[llength $windows] != 5} {
     puts stderr "offset: [llength $windows] conversion windows, expected 5"
     exit 1

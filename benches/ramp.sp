@@ -11,7 +11,7 @@ vinn vinn_src 0 pwl(0n 0.9000 1374.5n 0.9000 1375.5n 1.0250 1874.5n 1.0250 1875.
 + 2874.5n 0.9750 2875.5n 0.9500 3374.5n 0.9500 3375.5n 0.9250 3874.5n 0.9250 3875.5n 0.9000 4374.5n 0.9000 4375.5n 0.8750
 + 4874.5n 0.8750 4875.5n 0.8500 5374.5n 0.8500 5375.5n 0.8250 5874.5n 0.8250 5875.5n 0.8000 6374.5n 0.8000 6375.5n 0.7750)
 
-.save v(vdd) v(clk) v(xdut.trk) v(vinp) v(vinn) v(outp) v(outn) v(sign) i(vdd)
+.save v(vdd) v(clk) v(xdut.trk) v(vinp_src) v(vinn_src) v(outp) v(outn) v(sign) i(vdd)
 + v(xdut.bufp) v(xdut.bufn) v(xdut.capp) v(xdut.capn)
 .tran 0.1n 7.02u
 
@@ -27,6 +27,6 @@ meas tran supply_volts avg v(vdd) from=1.5u to=7u
 let power = -supply_avg * supply_volts * 1e6
 echo "power_uw = $&power"
 
-wrdata ramp.txt v(clk) v(xdut.trk) v(vinp) v(vinn) v(outp) v(outn) v(sign) v(xdut.bufp) v(xdut.bufn) v(xdut.capp) v(xdut.capn)
+wrdata ramp.txt v(clk) v(xdut.trk) v(vinp_src) v(vinn_src) v(outp) v(outn) v(sign) v(xdut.bufp) v(xdut.bufn) v(xdut.capp) v(xdut.capn)
 .endc
 .end

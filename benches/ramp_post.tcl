@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] .. tcl pulses.tcl]
 
 set vdd $env(SIGNOFF_VDD)
 set wave [pulses::read [file join $env(SIGNOFF_DIR) ramp.txt]]
-set windows [pulses::pairs $wave -track v(xdut.trk) -vdd $vdd]
+set windows [pulses::pairs $wave -track v(xdut.trk) -vinp v(vinp_src) -vinn v(vinn_src) -vdd $vdd]
 
 # Drop the settling conversions
 if {[llength $windows] < 14} {
@@ -26,7 +26,7 @@ foreach window $measured {
         lappend inputs $input
         lappend dts [expr {$dt * 1e12}]
     }
-    puts [format "sign_level = %.3f" [dict get $window sign]]
+    puts [format "sign_level = %.3f" [expr {abs([dict get $window sign]) < 5e-4 ? 0.0 : [dict get $window sign]}]]
 }
 puts "conversion_errors = [pulses::errors $measured]"
 

@@ -6,7 +6,7 @@
 xbias en trim0 trim1 trim2 trim3 trim4 iref ibc ibota ibcmfb vcm_ref vdd vss bias
 
 * input buffer
-xfbnet vinp vinn inp inn bufp bufn fbnet
+xfbnet vinp vinn inp inn bufp bufn vss fbnet
 xota inp inn bufp bufn cmc ibota vdd vss ota
 xcmfb bufp bufn vcm_ref cmc ibcmfb vdd vss cmfb
 

@@ -112,7 +112,7 @@ proc trim::simulate {name code steps} {
     puts $channel ".param trim_code=$code"
     puts $channel "vinp vinp_src 0 pwl([pwl $steps 1])"
     puts $channel "vinn vinn_src 0 pwl([pwl $steps -1])"
-    puts $channel ".save v(clk) v(xdut.trk) v(vinp) v(vinn) v(outp) v(outn) v(sign)"
+    puts $channel ".save v(clk) v(xdut.trk) v(vinp_src) v(vinn_src) v(outp) v(outn) v(sign)"
     puts $channel ".tran 0.1n $stop"
     puts $channel ".control"
     puts $channel "set num_threads=1"
@@ -120,7 +120,7 @@ proc trim::simulate {name code steps} {
     puts $channel "set wr_vecnames"
     puts $channel "option numdgt=7"
     puts $channel "run"
-    puts $channel "wrdata $name.txt v(clk) v(xdut.trk) v(vinp) v(vinn) v(outp) v(outn) v(sign)"
+    puts $channel "wrdata $name.txt v(clk) v(xdut.trk) v(vinp_src) v(vinn_src) v(outp) v(outn) v(sign)"
     puts $channel ".endc"
     puts $channel ".end"
     close $channel
@@ -139,7 +139,7 @@ proc trim::simulate {name code steps} {
         error "trim: ngspice failed at code $code ($found), see $log"
     }
 
-    set windows [pulses::pairs [pulses::read $wave] -track v(xdut.trk) -vdd $env(SIGNOFF_VDD)]
+    set windows [pulses::pairs [pulses::read $wave] -track v(xdut.trk) -vinp v(vinp_src) -vinn v(vinn_src) -vdd $env(SIGNOFF_VDD)]
     set settling [llength $trim::settling]
     if {[llength $windows] != [llength $steps]} {
         error "trim: [llength $windows] conversions at code $code, expected [llength $steps]"

@@ -1,0 +1,146 @@
+poisevtc input-referred noise estimate
+
+* front end: buffer and closed sampler into the capacitors, sinks on their dummies
+xbiasf enf trimf0 trimf1 trimf2 trimf3 trimf4 ireff ibcf ibotaf ibcmfbf vcmf vdd 0 bias
+vsourcep vinp_src 0 dc 0.9 ac 1
+vsourcen vinn_src 0 dc 0.9
+rsourcep vinp_src vinpf 100
+rsourcen vinn_src vinnf 100
+xfbnetf vinpf vinnf inpf innf bufpf bufnf 0 fbnet
+xotaf inpf innf bufpf bufnf cmcf ibotaf vdd 0 ota
+xcmfbf bufpf bufnf vcmf cmcf ibcmfbf vdd 0 cmfb
+xsamplerf bufpf bufnf cappf capnf vdd 0 vdd 0 sampler
+xcoref cappf capnf 0 ireff ibcf donepf donenf vdd 0 vtc_core
+venf enf 0 {vdd}
+vtrimf4 trimf4 0 0
+vtrimf3 trimf3 0 {vdd}
+vtrimf2 trimf2 0 {vdd}
+vtrimf1 trimf1 0 0
+vtrimf0 trimf0 0 0
+
+* sinks: both steered onto capacitor nodes held at vcm_ref
+xbiass ens trims0 trims1 trims2 trims3 trims4 irefs ibcs ibotas ibcmfbs vcms vdd 0 bias
+xcores capps capns vdd irefs ibcs doneps donens vdd 0 vtc_core
+vholdp capps 0 dc {0.65*vdd} ac 1
+vholdn capns 0 dc {0.65*vdd}
+hdifference difference 0 poly(2) vholdp vholdn 0 1 -1
+hsum sum 0 poly(2) vholdp vholdn 0 1 1
+rotas ibotas 0 100k
+rcmfbs ibcmfbs 0 100k
+vens ens 0 {vdd}
+vtrims4 trims4 0 0
+vtrims3 trims3 0 {vdd}
+vtrims2 trims2 0 {vdd}
+vtrims1 trims1 0 0
+vtrims0 trims0 0 0
+
+* detector: its input held at the trip while the first stage is enabled
+xbiasd end trimd0 trimd1 trimd2 trimd3 trimd4 irefd ibcd ibotad ibcmfbd vcmd vdd 0 bias
+xcored trip capnd vdd irefd ibcd donepd donend vdd 0 vtc_core
+vtrip trip 0 dc {0.5*vdd} ac 1
+vholdd capnd 0 dc {0.65*vdd}
+rotad ibotad 0 100k
+rcmfbd ibcmfbd 0 100k
+vend end 0 {vdd}
+vtrimd4 trimd4 0 0
+vtrimd3 trimd3 0 {vdd}
+vtrimd2 trimd2 0 {vdd}
+vtrimd1 trimd1 0 0
+vtrimd0 trimd0 0 0
+
+* latches start reset with both sinks on their capacitors, and the beta multipliers on their running branch
+.nodeset v(doneps)=0 v(donens)=0 v(donepd)=0 v(donend)=0 v(donepf)=0 v(donenf)=0
+.nodeset v(xcores.donebp)={vdd} v(xcores.donebn)={vdd} v(xcored.donebp)={vdd} v(xcored.donebn)={vdd}
+.nodeset v(xcores.onp)={vdd} v(xcores.onn)={vdd} v(xcores.offp)=0 v(xcores.offn)=0
+.nodeset v(xcored.onp)={vdd} v(xcored.onn)={vdd} v(xcored.offp)=0 v(xcored.offn)=0
+.nodeset v(xcores.ondp)={vdd} v(xcores.ondn)={vdd} v(xcores.offdp)=0 v(xcores.offdn)=0
+.nodeset v(xcored.ondp)={vdd} v(xcored.ondn)={vdd} v(xcored.offdp)=0 v(xcored.offdn)=0
+.nodeset v(xbiasf.ng)=0.49 v(xbiass.ng)=0.49 v(xbiasd.ng)=0.49
+.nodeset v(xbiasf.pg)={vdd-1.13} v(xbiass.pg)={vdd-1.13} v(xbiasd.pg)={vdd-1.13}
+.nodeset v(xbiasf.pc)={vdd-0.92} v(xbiass.pc)={vdd-0.92} v(xbiasd.pc)={vdd-0.92}
+
+vdd vdd 0 {vdd}
+rtemperature vdd 0 1meg
+
+.control
+let boltzmann = 1.380649e-23
+let capacitor = 2.04e-12
+
+* find the detector input that puts its first stage at 0.35 vdd
+* The done latch is still firmly reset there, so the operating point is stable.
+dc vtrip 1.2 0.6 -5m
+let level = v(vdd)[0] * 0.35
+meas dc trip_v when v(xcored.detp)=level cross=1
+setplot const
+let trip = dc1.trip_v
+alter vtrip dc = trip
+echo "detector_bias_v = $&trip"
+
+* operating point: temperature, sink current, vcm
+op
+setplot const
+let kelvin = op1.@rtemperature[temp] + 273.15
+let isink = -op1.i(vholdp)
+let vcm = op1.v(capps)
+let isink_ua = isink * 1e6
+let steering = op1.v(xcores.onp) - op1.v(xcores.offp)
+echo "isink_ua = $&isink_ua"
+echo "steering_v = $&steering"
+
+* front end sampled onto the capacitors, grid point 50 at 316 kHz
+noise v(cappf, capnf) vsourcep dec 20 1k 1g
+setplot const
+let gain_a = noise1.onoise_spectrum[0] / noise1.inoise_spectrum[0]
+let white = noise1.onoise_spectrum[50]
+let sampled = noise2.onoise_total / gain_a
+let ktc = sqrt(2 * boltzmann * kelvin / capacitor) / gain_a
+let frontend = sqrt(sampled^2 - ktc^2)
+let bandwidth = (noise2.onoise_total / white)^2 / 1e6
+let frontend_uv = frontend * 1e6
+let ktc_uv = ktc * 1e6
+echo "buffer_gain_a = $&gain_a"
+echo "noise_bw_mhz = $&bandwidth"
+echo "frontend_uv = $&frontend_uv"
+echo "ktc_uv = $&ktc_uv"
+
+* detector first stage, output noise over its own gain
+noise v(xcored.detp) vtrip dec 20 1k 10g
+setplot const
+let detector_gain = noise3.onoise_spectrum[0] / noise3.inoise_spectrum[0]
+let detector_one = noise4.onoise_total / detector_gain
+let detector = sqrt(2) * detector_one / gain_a
+let detector_one_uv = detector_one * 1e6
+let detector_uv = detector * 1e6
+echo "detector_gain = $&detector_gain"
+echo "detector_one_uv = $&detector_one_uv"
+echo "detector_uv = $&detector_uv"
+
+* sinks from the difference of the two currents, grid point 86 at 20 MHz
+noise v(difference) vholdp dec 20 1k 1g
+noise v(difference) vholdp dec 20 1k 10meg
+setplot const
+let sink_white = noise5.onoise_spectrum[86]
+let difference_total = noise6.onoise_total
+let ramp_time = capacitor * (vcm - trip) / isink
+let sink_thermal = sqrt(sink_white^2 * ramp_time / 2) / capacitor
+let sink_slow = (vcm - trip) * noise8.onoise_total / isink
+let sink = sqrt(sink_thermal^2 + sink_slow^2) / gain_a
+let ramp_ns = ramp_time * 1e9
+let sink_uv = sink * 1e6
+echo "ramp_ns = $&ramp_ns"
+echo "sink_uv = $&sink_uv"
+
+* gate line, current noise common to both sinks, as a gain error at +250 mV
+noise v(sum) vholdp dec 20 1k 1g
+setplot const
+let common = sqrt(noise10.onoise_total^2 - difference_total^2) / 2
+let gateline = 0.25 * common / isink
+let gateline_uv = gateline * 1e6
+echo "gateline_uv = $&gateline_uv"
+
+* total, an estimate because the circuit is clocked
+let total = sqrt(sampled^2 + detector^2 + sink^2 + gateline^2)
+let input_uv = total * 1e6
+echo "input_uv = $&input_uv"
+.endc
+.end

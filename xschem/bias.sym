@@ -1,0 +1,54 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -10 100 -10 {}
+L 4 -100 160 100 160 {}
+L 4 -100 -10 -100 160 {}
+L 4 100 -10 100 160 {}
+L 4 -120 10 -100 10 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=en dir=in}
+T {en} -95 4 0 0 0.2 0.2 {}
+L 4 -120 30 -100 30 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=trim0 dir=in}
+T {trim0} -95 24 0 0 0.2 0.2 {}
+L 4 -120 50 -100 50 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=trim1 dir=in}
+T {trim1} -95 44 0 0 0.2 0.2 {}
+L 4 -120 70 -100 70 {}
+B 5 -122.5 67.5 -117.5 72.5 {name=trim2 dir=in}
+T {trim2} -95 64 0 0 0.2 0.2 {}
+L 4 -120 90 -100 90 {}
+B 5 -122.5 87.5 -117.5 92.5 {name=trim3 dir=in}
+T {trim3} -95 84 0 0 0.2 0.2 {}
+L 4 -120 110 -100 110 {}
+B 5 -122.5 107.5 -117.5 112.5 {name=trim4 dir=in}
+T {trim4} -95 104 0 0 0.2 0.2 {}
+L 4 100 10 120 10 {}
+B 5 117.5 7.5 122.5 12.5 {name=iref dir=out}
+T {iref} 95 4 0 1 0.2 0.2 {}
+L 4 100 30 120 30 {}
+B 5 117.5 27.5 122.5 32.5 {name=ibc dir=out}
+T {ibc} 95 24 0 1 0.2 0.2 {}
+L 4 100 50 120 50 {}
+B 5 117.5 47.5 122.5 52.5 {name=ibota dir=out}
+T {ibota} 95 44 0 1 0.2 0.2 {}
+L 4 100 70 120 70 {}
+B 5 117.5 67.5 122.5 72.5 {name=ibcmfb dir=out}
+T {ibcmfb} 95 64 0 1 0.2 0.2 {}
+L 4 100 90 120 90 {}
+B 5 117.5 87.5 122.5 92.5 {name=vcm_ref dir=out}
+T {vcm_ref} 95 84 0 1 0.2 0.2 {}
+L 4 100 110 120 110 {}
+B 5 117.5 107.5 122.5 112.5 {name=vdd dir=inout}
+T {vdd} 95 104 0 1 0.2 0.2 {}
+L 4 100 130 120 130 {}
+B 5 117.5 127.5 122.5 132.5 {name=vss dir=inout}
+T {vss} 95 124 0 1 0.2 0.2 {}
+T {@symname} -60 165 0 0 0.25 0.25 {}
+T {@name} -60 -30 0 0 0.25 0.25 {}
