@@ -48,13 +48,13 @@ vtrimd2 trimd2 0 {vdd}
 vtrimd1 trimd1 0 0
 vtrimd0 trimd0 0 0
 
-* latches start reset with both sinks on their capacitors, and the beta multipliers on their running branch
-.nodeset v(doneps)=0 v(donens)=0 v(donepd)=0 v(donend)=0 v(donepf)=0 v(donenf)=0
-.nodeset v(xcores.donebp)={vdd} v(xcores.donebn)={vdd} v(xcored.donebp)={vdd} v(xcored.donebn)={vdd}
-.nodeset v(xcores.onp)={vdd} v(xcores.onn)={vdd} v(xcores.offp)=0 v(xcores.offn)=0
-.nodeset v(xcored.onp)={vdd} v(xcored.onn)={vdd} v(xcored.offp)=0 v(xcored.offn)=0
-.nodeset v(xcores.ondp)={vdd} v(xcores.ondn)={vdd} v(xcores.offdp)=0 v(xcores.offdn)=0
-.nodeset v(xcored.ondp)={vdd} v(xcored.ondn)={vdd} v(xcored.offdp)=0 v(xcored.offdn)=0
+* done lines held low, so both sinks stay on their capacitors and the detector stays enabled
+vdonesp doneps 0 0
+vdonesn donens 0 0
+vdonedp donepd 0 0
+vdonedn donend 0 0
+
+* beta multipliers start on their running branch
 .nodeset v(xbiasf.ng)=0.49 v(xbiass.ng)=0.49 v(xbiasd.ng)=0.49
 .nodeset v(xbiasf.pg)={vdd-1.13} v(xbiass.pg)={vdd-1.13} v(xbiasd.pg)={vdd-1.13}
 .nodeset v(xbiasf.pc)={vdd-0.92} v(xbiass.pc)={vdd-0.92} v(xbiasd.pc)={vdd-0.92}
@@ -66,15 +66,14 @@ rtemperature vdd 0 1meg
 let boltzmann = 1.380649e-23
 let capacitor = 2.04e-12
 
-* find the detector input that puts its first stage at 0.35 vdd
-* The done latch is still firmly reset there, so the operating point is stable.
+* find the detector trip
 dc vtrip 1.2 0.6 -5m
-let level = v(vdd)[0] * 0.35
+let level = v(vdd)[0] * 0.5
 meas dc trip_v when v(xcored.detp)=level cross=1
 setplot const
 let trip = dc1.trip_v
 alter vtrip dc = trip
-echo "detector_bias_v = $&trip"
+echo "trip_v = $&trip"
 
 * operating point: temperature, sink current, vcm
 op
@@ -115,27 +114,41 @@ echo "detector_gain = $&detector_gain"
 echo "detector_one_uv = $&detector_one_uv"
 echo "detector_uv = $&detector_uv"
 
-* sinks from the difference of the two currents, grid point 86 at 20 MHz
+* sinks and the current common to both, over the full band
 noise v(difference) vholdp dec 20 1k 1g
-noise v(difference) vholdp dec 20 1k 10meg
+noise v(sum) vholdp dec 20 1k 1g
 setplot const
-let sink_white = noise5.onoise_spectrum[86]
-let difference_total = noise6.onoise_total
+let frequency = noise5.frequency
+let difference_spectrum = noise5.onoise_spectrum
+let common_spectrum = sqrt(abs(noise7.onoise_spectrum^2 - difference_spectrum^2)) / 2
+let step = frequency[1, length(frequency) - 1] - frequency[0, length(frequency) - 2]
+
+* own noise of each sink, integrated over its ramp
+* Integrating a current for a time T passes it with the weight T^2 sinc^2(pi f T).
 let ramp_time = capacitor * (vcm - trip) / isink
-let sink_thermal = sqrt(sink_white^2 * ramp_time / 2) / capacitor
-let sink_slow = (vcm - trip) * noise8.onoise_total / isink
-let sink = sqrt(sink_thermal^2 + sink_slow^2) / gain_a
+let argument = pi * frequency * ramp_time
+let density = difference_spectrum^2 * (ramp_time * sin(argument) / argument)^2
+let lower = density[0, length(density) - 2]
+let upper = density[1, length(density) - 1]
+let trapezoids = step * (lower + upper) / 2
+let sink = sqrt(mean(trapezoids) * length(trapezoids)) / capacitor / gain_a
 let ramp_ns = ramp_time * 1e9
 let sink_uv = sink * 1e6
 echo "ramp_ns = $&ramp_ns"
 echo "sink_uv = $&sink_uv"
 
-* gate line, current noise common to both sinks, as a gain error at +250 mV
-noise v(sum) vholdp dec 20 1k 1g
-setplot const
-let common = sqrt(noise10.onoise_total^2 - difference_total^2) / 2
-let gateline = 0.25 * common / isink
+* common current from the reference, trim DAC and gate line, at +250 mV
+* Only the later side integrates it between the two trips, so its weight uses that interval.
+let separation = gain_a * 0.25 * capacitor / isink
+let argument = pi * frequency * separation
+let density = common_spectrum^2 * (separation * sin(argument) / argument)^2
+let lower = density[0, length(density) - 2]
+let upper = density[1, length(density) - 1]
+let trapezoids = step * (lower + upper) / 2
+let gateline = sqrt(mean(trapezoids) * length(trapezoids)) / capacitor / gain_a
+let separation_ns = separation * 1e9
 let gateline_uv = gateline * 1e6
+echo "separation_ns = $&separation_ns"
 echo "gateline_uv = $&gateline_uv"
 
 * total, an estimate because the circuit is clocked

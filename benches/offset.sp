@@ -4,8 +4,9 @@ poisevtc input offset
 .include $ROOT/benches/harness.sp
 
 * three settling conversions, then 0 mV and +100 mV
-vinp vinp_src 0 pwl(0n 0.9 1874.5n 0.9 1875.5n 0.95)
-vinn vinn_src 0 pwl(0n 0.9 1874.5n 0.9 1875.5n 0.85)
+.param vcm_in=0.9
+vinp vinp_src 0 pwl(0n {vcm_in} 1874.5n {vcm_in} 1875.5n {vcm_in+0.05})
+vinn vinn_src 0 pwl(0n {vcm_in} 1874.5n {vcm_in} 1875.5n {vcm_in-0.05})
 
 .save v(clk) v(xdut.trk) v(vinp_src) v(vinn_src) v(outp) v(outn) v(sign)
 .tran 0.1n 2.52u

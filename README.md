@@ -1,0 +1,94 @@
+# poisevtc
+
+poisevtc is a differential voltage-to-time front end for the baseband ADC of a SKY130 low-IF receiver. It samples the channel filter's output at 2 MS/s and gives two pulses whose rising edges are 40 ps apart for each mV of differential input. A fully differential buffer drives two 2 pF sampling capacitors through transmission gates. When the clock falls, each capacitor is discharged by a matched, cascoded 50 uA sink until an inverter detector trips, so the time difference is C times the differential input over I. Each side's done latch steers its own sink back to a dummy as soon as it trips, so a sink never stops and never leaves saturation, and neither side disturbs the other while it is still converting. An arbiter gives the sign, and a 5-bit trim of the sink current sets the gain in production.
+
+```
+ vinp ─┬─ fbnet ─┬─ ota ─┬─ sampler ── capp ─┬─ vtc_core ── donep ─┬─ arbiter ── outp
+ vinn ─┘  (Rin,  └─ cmfb ┘   (TG and     capn ─┘  (2 pF, sink,  donen ─┘  (SR latch,   outn
+          Rf)                15 kOhm)              detector,             filter,      sign
+                                                   done latch)           buffers)
+ clk, en ── clockgen ── trk, trkb, win
+ en, trim0..4 ── bias ── iref (trimmed), ibc, ibota, ibcmfb, vcm_ref
+```
+
+The circuit is a first cut on transistors. Every block is drawn as an xschem schematic and simulated with junction areas and estimated wire loads. No block is laid out yet.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vinp, vinn | input | Differential input, plus and minus 250 mV around 0.9 V, at most 100 Ohm a side |
+| clk | input | 2 MHz, 50% duty within 2%. High tracks, low converts |
+| en | input | High enables the macro. Low removes all bias and holds the outputs low |
+| trim0 to trim4 | input | Static trim code of the sink current, trim4 the MSB, default 12 (01100). The gain falls as the code rises |
+| outp, outn | output | Pulse pair. Each rises when its side's detector trips and falls when the window closes |
+| sign | output | High when vinp is above vinn. Valid from the later pulse until the next window |
+| vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
+
+The time difference is t(outp) minus t(outn). The first three conversions after power-up, enable or a trim change are not valid, because the sinks' low-passed gate line is still settling.
+
+## Results
+
+Every figure below comes from the schematic in ngspice, at the corner named, with the netlists of this commit. tt is 1.8 V and 27 C, ss is 1.62 V, -40 C with high resistance and capacitance, ff is 1.98 V, 85 C with low resistance and capacitance. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis for this clocked circuit.
+
+RESULTS_TABLE
+
+Rows not met yet stand in [signoff/pending](signoff/pending) with their best figure and reason. The model, the drawn core and the planted faults are not built yet.
+
+## Tools
+
+You need these on the machine:
+
+| Tool | Used for |
+|---|---|
+| signoff | The project's sign-off. `signoff run signoff/poisevtc.toml` runs every bench at every corner and judges each figure against the specification. Only a last line of SIGNOFF PASS is signed off |
+| ngspice 45 | Every simulation |
+| xschem | Netlists of the leaf cells, from xschem/*.sch |
+| tclsh 8.6 | The pulse measurement, the trim procedure and their tests |
+| make | The flow |
+| The sky130A PDK under $PDK_ROOT | Devices, models and standard cells |
+
+## Getting started
+
+On a fresh machine of this kind, install the two Debian packages and run the ramp at typical:
+
+```
+apt-get update && apt-get install -y make tcl
+make sim CORNER=tt
+```
+
+`make sim` prints the time difference of each of the eleven samples from -250 to +250 mV, the sign level at the start of tracking, the conversion error count, the power and the buffer's closed-loop gain.
+
+To run the tests (the Tcl tests of the measurement code, then `signoff run` on signoff/poisevtc.toml), use:
+
+```
+make test
+```
+
+CI runs the same command from `.ci/run`.
+
+## Make targets
+
+| Target | Action |
+|---|---|
+| `make sim CORNER=tt` | The whole macro on the stepped ramp, one time difference a sample |
+| `make trim CORNER=ss` | The production trim procedure at that corner, then an 11-step ramp at the chosen code |
+| `make mc` | The offset bench with its 30 fixed-seed mismatch samples at tt |
+| `make test` | Netlists, Tcl tests and `signoff run` |
+| `make model`, `make layout` | Not built yet. Both stop with a message |
+
+## Trim procedure
+
+tcl/trim.tcl is the tester procedure. At each code it runs five conversions, discards three while the gate line settles, and measures the gain from plus and minus 200 mV. It searches the five bits from the MSB, keeping a bit while the gain is still above 40 ps/mV, then compares the last code with its neighbour and keeps the one nearer 40 ps/mV. A missing pulse, a time difference of the wrong sign, or a gain outside 20 to 100 ps/mV stops it with an error and no code. tcl/pulses.tcl measures the pulse pair for the trim procedure and the ramp and offset benches.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| xschem | Leaf schematics and symbols: bias, ota, cmfb, fbnet, sampler, vtc_core, arbiter, clockgen |
+| spice | The top level, poisevtc.spice, which instantiates the leaves and carries the estimated wire loads |
+| benches | ngspice testbenches and their Tcl post scripts |
+| tcl | Pulse-pair measurement and the trim procedure |
+| tests | Tests of the Tcl code, with their inputs in tests/cases |
+| signoff | The sign-off configuration, the locked limits and the pending list |
+| doc | The design review table and the record of failed design attempts |
