@@ -26,7 +26,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # Run the stepped ramp and show each sample
 sim: netlist
 	$(SIM) ramp --corner $(CORNER)
-	@grep -h -E '^(step|conversion_errors|gain|linearity|buffer_gain|track_error|power)' $(RUNS).ramp/spec/ramp/$(CORNER)/*.log
+	@grep -h -E '^(step|sign_level|conversion_errors|gain|linearity|buffer_gain|track_error|power)' $(RUNS).ramp/spec/ramp/$(CORNER)/run.log $(RUNS).ramp/spec/ramp/$(CORNER)/post.log
 
 # Run the fixed-seed mismatch samples of the offset bench
 mc: netlist
@@ -35,7 +35,7 @@ mc: netlist
 # Run the production trim at one corner
 trim: netlist
 	$(SIM) trim --corner $(CORNER)
-	@grep -h -E '^(code|trim_code|gain|linearity|step)' $(RUNS).trim/spec/trim/$(CORNER)/*.log
+	@grep -h -E '^(code|trim_code|gain|linearity|step)' $(RUNS).trim/spec/trim/$(CORNER)/command.log
 
 model:
 	@echo "make model: the behavioural model is not built yet (listed in signoff/pending)"; exit 1

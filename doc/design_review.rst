@@ -95,3 +95,14 @@ here with the corner and the date of the netlists it ran on.
      - Bench ``core`` prints ``sink_margin_mv`` and ``casc_margin_mv`` at every
        corner. The plus and minus 10 mV sweep at 1.62 V, 85 C with high passives
        is recorded below.
+
+Runs made outside CI
+--------------------
+
+Source resistance (fault 4)
+   ``signoff sim signoff/poisevtc.toml ramp --corner tt --at rsource=0,100,1000``,
+   schematic, default code 12. The gain over the eleven steps was 37.051 ps/mV
+   with no source resistance, 36.963 ps/mV with 100 Ohm a side (0.24% lower)
+   and 36.193 ps/mV with 1 kOhm a side (2.3% lower). The buffer's closed-loop
+   gain read 0.8878, 0.8857 and 0.8673. The datasheet must state the source
+   limit of 100 Ohm a side.

@@ -29,9 +29,28 @@ The time difference is t(outp) minus t(outn). The first three conversions after 
 
 ## Results
 
-Every figure below comes from the schematic in ngspice, at the corner named, with the netlists of this commit. tt is 1.8 V and 27 C, ss is 1.62 V, -40 C with high resistance and capacitance, ff is 1.98 V, 85 C with low resistance and capacitance. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis for this clocked circuit.
+Every figure below comes from the schematic in ngspice, at the corner named. tt is 1.8 V and 27 C, ss is 1.62 V, -40 C with high resistance and capacitance, ff is 1.98 V, 85 C with low resistance and capacitance. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis for this clocked circuit.
 
-RESULTS_TABLE
+The figures were made by `signoff run signoff/poisevtc.toml` on the netlists of commit 7db7786 (13.7 minutes on 8 cores, 99 CPU minutes), except where a row names another run.
+
+| Figure | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| Conversion errors on the 11-step ramp (`ramp`) | 0 | 0 | 0 | 0 | met |
+| Gain after trim, ps/mV (`trim`) | 38.8 to 41.2 | 40.30 (code 9) | 39.62 (code 23) | 39.82 (code 1) | met |
+| Linearity after trim, % of span (`trim`) | 1.0 (stretch 0.3) | 0.016 | 0.029 | 0.018 | met, stretch met |
+| Gain at the default code 12, ps/mV (`trim`) | 34 to 46 (stretch) | 36.97 | 51.32 | 27.66 | stretch missed |
+| Input-referred noise, uV rms, estimate (`noise`) | 300 | 320.6 | 323.0 | 335.0 | missed |
+| Offset sigma, 30 fixed seeds, mV (`offset`) | 8 | 10.67 | | | missed |
+| Differential loop phase margin, deg, sampler closed and open (`stability`) | 55 | 83.0, 64.6 | 83.5, 65.9 | 84.7, 64.6 | met |
+| Common-mode loop phase margin, deg, sampler closed and open (`stability`) | 55 | 96.2, 66.0 | 107.8, 74.9 | 96.2, 63.1 | met |
+| Reference after start-up over a forced start, 1 us ramp, 100 us ramp, en (`startup`) | 0.98 to 1.02 | 1.000 each | 1.000 each | 1.000 each | met |
+| Power while converting, uW (`ramp`) | 500 at tt | 373.7 | 264.2 | 492.4 | met |
+| Buffer closed-loop gain (`ramp`) | | 0.886 | 0.887 | 0.877 | |
+| Front-end noise bandwidth, MHz (`noise`) | | 5.6 | 4.5 | 7.0 | |
+| Bias supply current with en low, uA (`startup`) | | 0.00007 | 0.00004 | 0.001 | |
+| Model gain against the transistors | 2% | | | | not built |
+
+The noise estimate is the root sum of four terms, each referred to the input through the buffer gain: the buffer and fbnet sampled with kT/C, the two detectors at their trip, each sink's own current noise integrated over its ramp, and the current common to both sinks integrated between the two trips at +250 mV. The last two include the flicker noise of the sinks and their reference from 1 kHz.
 
 Rows not met yet stand in [signoff/pending](signoff/pending) with their best figure and reason. The model, the drawn core and the planted faults are not built yet.
 
