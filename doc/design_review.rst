@@ -22,9 +22,11 @@ here with the corner and the date of the netlists it ran on.
        (track time constant 170 to 290 ns against a 248 ns track phase).
      - serious
      - Both sampler devices are lvt, switch at most 5 kOhm over 0.90 to 1.45 V.
-     - Bench ``sampler`` prints ``ron_max_kohm`` at every corner. Bench ``ramp``
-       prints ``track_error_mv`` (capacitor against buffer output at the end of
-       tracking) at every corner.
+     - Bench ``sampler`` prints ``ron_max_kohm``, run outside CI at tt, ss and ff
+       (recorded below). Bench ``ramp`` prints ``track_error_mv`` (capacitor
+       against buffer output at the end of tracking) at every corner in CI.
+       That error is 0.97 mV at tt and 3.90 mV at ss, above 0.5 mV, and stays
+       open.
    * - 2
      - Front-end noise bandwidth of 36 MHz makes the total near 420 uV.
      - serious
@@ -36,7 +38,8 @@ here with the corner and the date of the netlists it ran on.
      - serious
      - Nb near 24, Iu near 1.34 uA at the sink, default code 12.
      - Bench ``trim`` prints ``trim_code`` and the trimmed gain at ss, tt and ff.
-       Bench ``biasdc`` prints the DAC current at codes 0, 12 and 31.
+       Bench ``biasdc``, run outside CI, prints the DAC current at codes 0, 12
+       and 31.
    * - 4
      - A 1 kOhm source moves the gain 2.5%, which the trim cannot see.
      - serious
@@ -50,8 +53,8 @@ here with the corner and the date of the netlists it ran on.
      - Sign judged beyond plus and minus 25 mV. Metastability filter, full level
        on sign before tracking starts.
      - Bench ``ramp`` prints ``sign_level`` at the start of tracking for every
-       step, 0 mV included. Bench ``logic`` drives the arbiter with 0 and 10 ps
-       separations.
+       step, 0 mV included. Bench ``logic``, run outside CI, drives the arbiter
+       with 0 and 10 ps separations.
    * - 6
      - Sink noise at 0.15 V overdrive reaches 141 to 170 uV differential.
      - serious
@@ -92,9 +95,9 @@ here with the corner and the date of the netlists it ran on.
      - Sink compliance hot at low supply leaves 0.04 to 0.08 V of margin.
      - serious
      - Trip at 0.5 VDD, vcm_ref at 0.65 VDD, cascode and switch at most 0.2 V.
-     - Bench ``core`` prints ``sink_margin_mv`` and ``casc_margin_mv`` at every
-       corner. The plus and minus 10 mV sweep at 1.62 V, 85 C with high passives
-       is recorded below.
+     - Bench ``core`` prints ``sink_margin_mv`` and ``casc_margin_mv``. Its plus
+       and minus 10 mV sweep at 1.62 V, 85 C with high passives is recorded
+       below. CI does not run it.
 
 Runs made outside CI
 --------------------
@@ -106,3 +109,26 @@ Source resistance (fault 4)
    and 36.193 ps/mV with 1 kOhm a side (2.3% lower). The buffer's closed-loop
    gain read 0.8878, 0.8857 and 0.8673. The datasheet must state the source
    limit of 100 Ohm a side.
+
+Sampler switch (fault 1)
+   ``signoff sim signoff/poisevtc.toml sampler --corner tt,ss,ff``, schematic.
+   The transmission gate alone, over 0.90 to 1.45 V, is at most 1.38 kOhm at
+   tt, 4.17 kOhm at ss and 0.96 kOhm at ff, against 5 kOhm.
+
+Arbiter at a tie (fault 5)
+   ``signoff sim signoff/poisevtc.toml logic --corner tt,ss,ff``, schematic.
+   With donep and donen 0 ps, 10 ps and 1 ns apart in both orders, sign is at
+   a full level (below 0.1 uV or at vdd) at the next rise of trk at every
+   corner. The non-overlap of trk and win is 1.78 ns at tt, 1.78 ns at ss and
+   1.30 ns at ff, the least of both edges.
+
+Sink compliance hot at low supply (fault 12)
+   ``signoff sim signoff/poisevtc.toml core --corner ss --at temp=85 --at fine=1 --at settle=8``,
+   schematic, 1.62 V, 85 C, high R and C, bench sources for iref (4.8 uA) and
+   ibc. Over plus and minus 10 mV in 1 mV steps the local gain lies between
+   46.34 and 48.04 ps/mV, the largest deviation from the best-fit line is
+   1.06 ps, and no step shows near zero. The least sink margin to saturation
+   at the steering instant is 178 mV and the least cascode margin 128 mV. With
+   three settling conversions in place of eight, the first step reads
+   54.18 ps/mV because the gate line has not settled, as recorded in the
+   design failures.

@@ -50,6 +50,12 @@ The figures were made by `signoff run signoff/poisevtc.toml` on the netlists of 
 | Bias supply current with en low, uA (`startup`) | | 0.00007 | 0.00004 | 0.001 | |
 | Model gain against the transistors | 2% | | | | not built |
 
+![Time difference against the input at tt](doc/ramp_transfer.png)
+
+![One conversion at +250 mV at tt](doc/ramp_waveforms.png)
+
+Both plots come from the `ramp` bench at tt in the run above, drawn by doc/plot_ramp.py from its waveform file.
+
 The noise estimate is the root sum of four terms, each referred to the input through the buffer gain: the buffer and fbnet sampled with kT/C, the two detectors at their trip, each sink's own current noise integrated over its ramp, and the current common to both sinks integrated between the two trips at +250 mV. The last two include the flicker noise of the sinks and their reference from 1 kHz.
 
 Rows not met yet stand in [signoff/pending](signoff/pending) with their best figure and reason. The model, the drawn core and the planted faults are not built yet.
