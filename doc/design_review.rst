@@ -132,3 +132,10 @@ Sink compliance hot at low supply (fault 12)
    three settling conversions in place of eight, the first step reads
    54.18 ps/mV because the gate line has not settled, as recorded in the
    design failures.
+
+Offset at the worst common mode (fault 7)
+   ``signoff sim signoff/poisevtc.toml offset --corner ff --at vcm_in=0.8``,
+   schematic, 30 fixed-seed samples at ff, 1.98 V, 85 C with 0.8 V of input
+   common mode. The sigma is 10.78 mV (samples from -18.98 to +23.03 mV),
+   against 10.67 mV at tt with 0.9 V in CI, so the fbnet term does not
+   dominate. Both miss 8 mV and the offset row stays pending.
