@@ -85,7 +85,8 @@ here with the corner and the date of the netlists it ran on.
      - CI time left out the faults and the drawn core.
      - minor on 8 cores, serious on 2
      - The budget counts them.
-     - The elapsed time that ``.ci/run`` prints, recorded in the README.
+     - The elapsed time that ``.ci/run`` prints, recorded in the README (778 s
+       on 8 cores for a clean clone).
    * - 11
      - Noise table understated once referred through A.
      - minor

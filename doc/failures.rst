@@ -49,7 +49,8 @@ Open misses
 These are not fixed yet and stand in signoff/pending where a row judges them.
 
 * The capacitor error at the end of tracking is 0.96 mV at ss and 1.18 mV at
-  ss, 85 C (``core`` bench), against 0.5 mV. The cause is the 15 kOhm resistor,
+  ss, 85 C in the ``core`` bench, and 0.97 mV at tt and 3.90 mV at ss in the
+  ``ramp`` bench with the real buffer, against 0.5 mV. The cause is the 15 kOhm resistor,
   the switch and the buffer's output resistance at high R and C, near 40 ns
   with 2 pF. It is a gain error that the trim removes, and the resistor is not
   reduced because it sets the noise bandwidth.
@@ -60,3 +61,12 @@ These are not fixed yet and stand in signoff/pending where a row judges them.
   after power-up or enable, because its start-up pulls the mirror gates low.
 * The sink's saturation margin does not follow the trim code. At ff with the
   highest code (7.3 uA) it is 6 mV (``core`` bench with ``iref_ua``).
+* The noise estimate is 320.6 to 335.0 uV rms over the corners in the
+  ``noise`` bench, against 300 uV. The sinks' own current noise over the ramp
+  (194 to 208 uV) and the current common to both sinks between the trips
+  (159 to 198 uV) are both dominated by flicker noise of the sinks and their
+  reference, which the plan's budget left out.
+* The offset sigma is 10.67 mV at tt over 30 fixed seeds in the ``offset``
+  bench, and 10.78 mV at ff with 0.8 V input common mode, against 8 mV. The
+  OTA's own offset estimate is near 2.9 mV against the planned 2.0 mV, and it
+  counts twice.
