@@ -44,10 +44,10 @@ C {lab_pin.sym} 420 260 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {sky130_stdcells/inv_1.sym} 800 260 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ comment="equal load on both filter outputs"}
 C {lab_pin.sym} 760 260 0 0 {name=l23 sig_type=std_logic lab=grant_p}
 C {lab_pin.sym} 840 260 0 1 {name=l24 sig_type=std_logic lab=grant_p_b}
-C {sky130_stdcells/inv_1.sym} 1200 260 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 1200 260 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ comment="logic inversion only, minimum size"}
 C {lab_pin.sym} 1160 260 0 0 {name=l25 sig_type=std_logic lab=grant_n}
 C {lab_pin.sym} 1240 260 0 1 {name=l26 sig_type=std_logic lab=grant_n_b}
-C {sky130_stdcells/inv_1.sym} 0 520 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 0 520 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ comment="logic inversion only, minimum size"}
 C {lab_pin.sym} -40 520 0 0 {name=l27 sig_type=std_logic lab=grant_n_b}
 C {lab_pin.sym} 40 520 0 1 {name=l28 sig_type=std_logic lab=donen_first}
 C {sky130_stdcells/dlygate4sd3_1.sym} 400 520 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ comment="holds D past the latch closing, since done falls with win"}

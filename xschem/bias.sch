@@ -17,22 +17,22 @@ C {opin.sym} -250 270 0 0 {name=p10 lab=ibcmfb}
 C {opin.sym} -250 300 0 0 {name=p11 lab=vcm_ref}
 C {iopin.sym} -250 330 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -250 360 0 0 {name=p13 lab=vss}
-C {sky130_stdcells/inv_1.sym} 0 0 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 0 0 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ comment="logic inversion only, minimum size"}
 C {lab_pin.sym} -40 0 0 0 {name=l1 sig_type=std_logic lab=en}
 C {lab_pin.sym} 40 0 0 1 {name=l2 sig_type=std_logic lab=enb}
-C {sky130_stdcells/inv_1.sym} 320 0 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 320 0 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ comment="logic inversion only, minimum size"}
 C {lab_pin.sym} 280 0 0 0 {name=l3 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 360 0 0 1 {name=l4 sig_type=std_logic lab=trimb0}
-C {sky130_stdcells/inv_1.sym} 640 0 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 640 0 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ comment="logic inversion only, minimum size"}
 C {lab_pin.sym} 600 0 0 0 {name=l5 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 680 0 0 1 {name=l6 sig_type=std_logic lab=trimb1}
-C {sky130_stdcells/inv_1.sym} 960 0 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 960 0 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ comment="logic inversion only, minimum size"}
 C {lab_pin.sym} 920 0 0 0 {name=l7 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 1000 0 0 1 {name=l8 sig_type=std_logic lab=trimb2}
-C {sky130_stdcells/inv_1.sym} 1280 0 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 1280 0 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ comment="logic inversion only, minimum size"}
 C {lab_pin.sym} 1240 0 0 0 {name=l9 sig_type=std_logic lab=trim3}
 C {lab_pin.sym} 1320 0 0 1 {name=l10 sig_type=std_logic lab=trimb3}
-C {sky130_stdcells/inv_1.sym} 1600 0 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 1600 0 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ comment="logic inversion only, minimum size"}
 C {lab_pin.sym} 1560 0 0 0 {name=l11 sig_type=std_logic lab=trim4}
 C {lab_pin.sym} 1640 0 0 1 {name=l12 sig_type=std_logic lab=trimb4}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 0 0 0 {name=M1 W=20 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X comment="unit side of the weak-inversion pair"}

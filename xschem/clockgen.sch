@@ -15,7 +15,7 @@ C {sky130_stdcells/nand2_1.sym} 0 0 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=v
 C {lab_pin.sym} -60 -20 0 0 {name=l1 sig_type=std_logic lab=clk}
 C {lab_pin.sym} -60 20 0 0 {name=l2 sig_type=std_logic lab=en}
 C {lab_pin.sym} 60 0 0 1 {name=l3 sig_type=std_logic lab=track_req_b}
-C {sky130_stdcells/inv_1.sym} 400 0 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 400 0 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ comment="logic inversion only, minimum size"}
 C {lab_pin.sym} 360 0 0 0 {name=l4 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 440 0 0 1 {name=l5 sig_type=std_logic lab=clkb}
 C {sky130_stdcells/nand2_1.sym} 800 0 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ comment="convert request, active low"}
@@ -30,7 +30,7 @@ C {sky130_stdcells/nor2_1.sym} 0 260 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=
 C {lab_pin.sym} -60 240 0 0 {name=l12 sig_type=std_logic lab=conv_req_b}
 C {lab_pin.sym} -60 280 0 0 {name=l13 sig_type=std_logic lab=trk_late}
 C {lab_pin.sym} 60 260 0 1 {name=l14 sig_type=std_logic lab=win_pre}
-C {sky130_stdcells/inv_1.sym} 400 260 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_1.sym} 400 260 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ comment="logic inversion only, minimum size"}
 C {lab_pin.sym} 360 260 0 0 {name=l15 sig_type=std_logic lab=track_pre}
 C {lab_pin.sym} 440 260 0 1 {name=l16 sig_type=std_logic lab=track_pre_b}
 C {sky130_stdcells/inv_4.sym} 800 260 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ comment="drives the sampler switch gates, tens of fF"}
