@@ -152,6 +152,7 @@ echo "separation_ns = $&separation_ns"
 echo "gateline_uv = $&gateline_uv"
 
 * total, an estimate because the circuit is clocked
+echo "noise: input_uv is an estimate from .noise, since ngspice has no periodic noise analysis"
 let total = sqrt(sampled^2 + detector^2 + sink^2 + gateline^2)
 let input_uv = total * 1e6
 echo "input_uv = $&input_uv"
