@@ -70,3 +70,7 @@ These are not fixed yet and stand in signoff/pending where a row judges them.
   bench, and 10.78 mV at ff with 0.8 V input common mode, against 8 mV. The
   OTA's own offset estimate is near 2.9 mV against the planned 2.0 mV, and it
   counts twice.
+* The trimmed reference moves with the supply, 4.4% from 1.62 to 1.98 V at
+  ss and 2.7% at ff (``biasdc`` bench run at the other supply), because the
+  weak-inversion pair of the beta multiplier has no cascode. The trim holds
+  only at the supply it was made at until an NMOS cascode is added there.
