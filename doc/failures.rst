@@ -71,6 +71,7 @@ These are not fixed yet and stand in signoff/pending where a row judges them.
   OTA's own offset estimate is near 2.9 mV against the planned 2.0 mV, and it
   counts twice.
 * The trimmed reference moves with the supply, 4.4% from 1.62 to 1.98 V at
-  ss and 2.7% at ff (``biasdc`` bench run at the other supply), because the
+  ss and 2.7% at ff (forced-start reference of the ``startup`` bench, run with
+  ``--at vdd`` at the other supply), because the
   weak-inversion pair of the beta multiplier has no cascode. The trim holds
   only at the supply it was made at until an NMOS cascode is added there.
