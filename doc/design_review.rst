@@ -32,14 +32,17 @@ here with the corner and the date of the netlists it ran on.
      - serious
      - A high_po resistor near 15 kOhm in series with each sampler leg.
      - Bench ``noise`` prints ``noise_bw_mhz`` and the front-end term at every
-       corner. Bench ``ramp`` prints ``buffer_gain`` at every corner.
+       corner (4.5 to 7.0 MHz, 120 to 175 uV, schematic, commit 7db7786). Bench
+       ``ramp`` prints ``buffer_gain`` at every corner (0.877 to 0.887).
    * - 3
      - Trim range off centre, ss needs a code above 31.
      - serious
      - Nb near 24, Iu near 1.34 uA at the sink, default code 12.
      - Bench ``trim`` prints ``trim_code`` and the trimmed gain at ss, tt and ff.
-       Bench ``biasdc``, run outside CI, prints the DAC current at codes 0, 12
-       and 31.
+       In the CI run of commit 7db7786 (schematic) it chose code 23 at ss, 9 at
+       tt and 1 at ff, with 39.62, 40.30 and 39.82 ps/mV. Code 1 at ff leaves
+       one step of margin at that end. Bench ``biasdc``, run outside CI, prints
+       the DAC current at codes 0, 12 and 31.
    * - 4
      - A 1 kOhm source moves the gain 2.5%, which the trim cannot see.
      - serious

@@ -73,6 +73,8 @@ You need these on the machine:
 | make | The flow |
 | The sky130A PDK under $PDK_ROOT | Devices, models and standard cells |
 
+signoff runs ngspice with `set ngbehavior=hsa`, which the kit's models need. A bench deck run by hand without it gave a sink ramp near 10% steeper at tt, so put that line in a `.spiceinit` beside such a deck. The benches run at `reltol=1e-4` with gear integration. In the ramp at tt (schematic, 2 us runs made by hand with hsa), the capacitor slope agreed within 0.01% at 1e-4, 1e-5 and 1e-6, and an absolute detector crossing within 9 ps.
+
 ## Getting started
 
 On a fresh machine of this kind, install the two Debian packages and run the ramp at typical:
