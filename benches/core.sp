@@ -18,8 +18,9 @@ vss vss 0 0
 vcore vddcore 0 {vdd}
 
 * Bias currents, switched on at the start as after enable
-iiref vdd iref pwl(0 0 10n {iref_ua*1u})
-iibc vdd ibc pwl(0 0 10n 2u)
+iiref vdd iref dc {iref_ua*1u} pwl(0 0 10n {iref_ua*1u})
+iirefac vdd iref dc 0 ac 1
+iibc vdd ibc dc 2u pwl(0 0 10n 2u)
 
 * Coarse input steps, each changed 100 ns before its track phase
 vcoarse coarse 0 pwl(0 -250m 499n -250m 500n -100m 999n -100m 1000n 0 1499n 0 1500n 100m
@@ -62,7 +63,7 @@ cwiren donen 0 10f
 set noaskquit
 save v(capp) v(capn) v(srcp) v(srcn) v(win) v(trk) v(donep) v(donen) i(vcore)
 + v(xcore.onp) v(xcore.onn) v(xcore.offp) v(xcore.detp) v(xcore.detn)
-+ v(xcore.sdp) v(xcore.sdn) v(xcore.cdp) v(xcore.cdn) v(xcore.ngate)
++ v(xcore.sdp) v(xcore.sdn) v(xcore.rsp) v(xcore.rsn) v(xcore.cdp) v(xcore.cdn) v(xcore.ngate)
 + @m.xcore.xmskp.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xmskn.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xcore.xmcsp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xmcsn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 + @m.xcore.xmskp.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmskn.msky130_fd_pr__nfet_01v8[id]
@@ -83,13 +84,22 @@ let tstop = conversions*period
 let half = vsupply/2
 
 * Run all conversions
+* Find the gate-line pole from the reference current to the sink current
+op
+ac dec 40 10k 100meg
+let line = vdb(xcore.rsp)
+let flat = line[0] - 3
+meas ac pole_hz when line=flat fall=1
+let pole_mhz = pole_hz/1e6
+echo "gateline_pole_mhz = $&pole_mhz"
+
 echo "running $&conversions conversions"
 tran 0.05n $&tstop 0 0.2n
 wrdata core_wave.txt v(capp) v(capn) v(win) v(donep) v(donen) v(xcore.onp) v(xcore.offp) v(xcore.detp) v(xcore.sdp) v(xcore.cdp) v(xcore.ngate) v(trk)
 
 * Build the saturation margins of sinks and cascodes
-let msinkp = v(xcore.sdp) - @m.xcore.xmskp.msky130_fd_pr__nfet_01v8[vdsat]
-let msinkn = v(xcore.sdn) - @m.xcore.xmskn.msky130_fd_pr__nfet_01v8[vdsat]
+let msinkp = v(xcore.sdp) - v(xcore.rsp) - @m.xcore.xmskp.msky130_fd_pr__nfet_01v8[vdsat]
+let msinkn = v(xcore.sdn) - v(xcore.rsn) - @m.xcore.xmskn.msky130_fd_pr__nfet_01v8[vdsat]
 let mcascp = v(xcore.cdp) - v(xcore.sdp) - @m.xcore.xmcsp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let mcascn = v(xcore.cdn) - v(xcore.sdn) - @m.xcore.xmcsn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let errp = v(capp) - v(srcp)
@@ -169,6 +179,22 @@ meas tran isink avg idp from=$&tfrom to=$&tsink
 meas tran icore avg i(vcore) from=$&tfrom to=$&tstop
 let isink_ua = isink*1e6
 let icore_ua = -icore*1e6
+
+* Compare the sink current of the first two measured conversions with the last
+let tlast = tstop - period
+let tlast_end = tlast + 240n
+meas tran isettled avg idp from=$&tlast to=$&tlast_end
+let k = 0
+while k < 2
+  let twarm = (settle + k)*period
+  let twarm_end = twarm + 240n
+  meas tran iwarm avg idp from=$&twarm to=$&twarm_end
+  let warmup_pct = 100*(iwarm - isettled)/isettled
+  let conversion = settle + k + 1
+  echo "warmup_conversion = $&conversion"
+  echo "warmup_pct = $&warmup_pct"
+  let k = k + 1
+end
 
 echo "gain_ps_per_mv = $&gain_ps_per_mv"
 echo "offset_ps = $&offset_ps"
