@@ -2,7 +2,8 @@ vtc_core conversions through the sampler
 
 .param fine = 0
 .param settle = 3
-.param iref_ua = 4.8
+.param iref_ua = 19.2
+.param buffer = 0.88
 .param vcm = {0.65*vdd}
 .csparam vsupply = {vdd}
 .csparam finesweep = {fine}
@@ -22,9 +23,10 @@ iiref vdd iref dc {iref_ua*1u} pwl(0 0 10n {iref_ua*1u})
 iirefac vdd iref dc 0 ac 1
 iibc vdd ibc dc 2u pwl(0 0 10n 2u)
 
-* Coarse input steps, each changed 100 ns before its track phase
-vcoarse coarse 0 pwl(0 -250m 499n -250m 500n -100m 999n -100m 1000n 0 1499n 0 1500n 100m
-+ 1999n 100m 2000n 250m) td={settle*500n - 100n}
+* Macro input steps of 50 mV from -250 to +250 mV, each changed 100 ns before its track phase
+vcoarse coarse 0 pwl(0 -250m 499n -250m 500n -200m 999n -200m 1000n -150m 1499n -150m 1500n
++ -100m 1999n -100m 2000n -50m 2499n -50m 2500n 0m 2999n 0m 3000n 50m 3499n 50m 3500n 100m
++ 3999n 100m 4000n 150m 4499n 150m 4500n 200m 4999n 200m 5000n 250m) td={settle*500n - 100n}
 
 * Fine steps around zero, selected with fine=1 for the run at 1.62 V, 85 C
 * and high passives that looks for a step in the time difference.
@@ -36,9 +38,9 @@ vfine finestep 0 pwl(0 -10m 499n -10m 500n -9m 999n -9m 1000n -8m 1499n -8m 1500
 + 9999n 9m 10000n 10m) td={settle*500n - 100n}
 bdiff diff 0 v = fine*v(finestep) + (1 - fine)*v(coarse)
 
-* Buffer outputs at vcm_ref plus and minus half the input, 100 Ohm a side
-bsrcp srcp 0 v = vcm + 0.5*v(diff)
-bsrcn srcn 0 v = vcm - 0.5*v(diff)
+* Buffer outputs at vcm_ref plus and minus half the input times the buffer gain, 100 Ohm a side
+bsrcp srcp 0 v = vcm + 0.5*buffer*v(diff)
+bsrcn srcn 0 v = vcm - 0.5*buffer*v(diff)
 rsrcp srcp bufp 100
 rsrcn srcn bufn 100
 
@@ -76,8 +78,8 @@ if finesweep > 0
   let steps = 21
   let inputs = vector(steps) - 10
 else
-  let steps = 5
-  compose inputs values (-250) (-100) 0 100 250
+  let steps = 11
+  let inputs = 50*vector(steps) - 250
 end
 let conversions = settle + steps
 let tstop = conversions*period
@@ -171,6 +173,7 @@ let ym = mean(dt)
 let gain_ps_per_mv = mean((inputs - xm)*(dt - ym))/mean((inputs - xm)^2)
 let offset_ps = ym - gain_ps_per_mv*xm
 let fit_dev_ps = maximum(abs(dt - offset_ps - gain_ps_per_mv*inputs))
+let linearity_pct = 100*fit_dev_ps/abs(gain_ps_per_mv*(maximum(inputs) - minimum(inputs)))
 
 * Take sink and core currents over the measured periods
 let tfrom = settle*period
@@ -199,6 +202,7 @@ end
 echo "gain_ps_per_mv = $&gain_ps_per_mv"
 echo "offset_ps = $&offset_ps"
 echo "fit_dev_ps = $&fit_dev_ps"
+echo "linearity_pct = $&linearity_pct"
 echo "step_min_ps_per_mv = $&step_min_ps"
 echo "step_max_ps_per_mv = $&step_max_ps"
 echo "trip_max_ns = $&trip_max_ns"

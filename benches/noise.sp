@@ -64,7 +64,6 @@ rtemperature vdd 0 1meg
 
 .control
 let boltzmann = 1.380649e-23
-let capacitor = 2.04e-12
 
 * find the detector trip
 dc vtrip 1.2 0.6 -5m
@@ -85,6 +84,14 @@ let isink_ua = isink * 1e6
 let steering = op1.v(xcores.onp) - op1.v(xcores.offp)
 echo "isink_ua = $&isink_ua"
 echo "steering_v = $&steering"
+
+* capacitance on a capacitor node at vcm_ref, MIM, detector gate and junctions
+ac lin 1 1meg 1meg
+let capacitor = abs(imag(ac1.i(vholdp)))/(2*pi*1e6)
+setplot const
+let capacitor = ac1.capacitor
+let capacitor_pf = capacitor*1e12
+echo "capacitor_pf = $&capacitor_pf"
 
 * front end sampled onto the capacitors, grid point 50 at 316 kHz
 noise v(cappf, capnf) vsourcep dec 20 1k 1g
