@@ -20,8 +20,8 @@ en_a sn_a cm_a vd 0 -0.5
 rsp_a sp_a vinp_a 100
 rsn_a sn_a vinn_a 100
 xfb_a vinp_a vinn_a inp_a inn_a outp_a outn_a 0 fbnet
-xota_a inp_a inn_a outp_a outn_a cmc_a ibota_a vdd 0 ota
-xcm_a outp_a outn_a vcm_ref cmc_a ibcmfb_a vdd 0 cmfb
+xota_a inp_a inn_a outp_a outn_a cmc_a ibota_a vdd vdd 0 ota
+xcm_a outp_a outn_a vcm_ref cmc_a ibcmfb_a vdd vdd 0 cmfb
 xrsp_a outp_a lp_a 0 sky130_fd_pr__res_high_po W=1.41 L=63.8
 xswp_a lp_a capp_a 0 sky130_fd_pr__res_high_po W=1.41 L=7.5
 xcp_a capp_a 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 m=4
@@ -37,8 +37,8 @@ rsn_t sn_t vinn_t 100
 vsupo vdd vddo_t 0
 vsupc vdd vddc_t 0
 xfb_t vinp_t vinn_t inp_t inn_t outp_t outn_t 0 fbnet
-xota_t inp_t inn_t outp_t outn_t cmc_t ibota_t vddo_t 0 ota
-xcm_t outp_t outn_t vcm_ref cmc_t ibcmfb_t vddc_t 0 cmfb
+xota_t inp_t inn_t outp_t outn_t cmc_t ibota_t vdd vddo_t 0 ota
+xcm_t outp_t outn_t vcm_ref cmc_t ibcmfb_t vdd vddc_t 0 cmfb
 
 * sampler legs, series poly and a kit transmission gate into 2 pF
 vtrk trk 0 pwl(0 0 200n 0 201n {vdd})

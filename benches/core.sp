@@ -53,7 +53,7 @@ xwin winin vss vss vdd vdd win sky130_fd_sc_hd__buf_2
 
 * Device under test
 xsamp bufp bufn capp capn trk trkb vdd vss sampler
-xcore capp capn win iref ibc donep donen vddcore vss vtc_core
+xcore capp capn win vdd iref ibc donep donen vddcore vss vtc_core
 
 * Arbiter inputs and wire
 xloadp donep vdd vss vss vdd vdd arbp sky130_fd_sc_hd__nand2_1

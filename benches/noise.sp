@@ -7,10 +7,10 @@ vsourcen vinn_src 0 dc 0.9
 rsourcep vinp_src vinpf 100
 rsourcen vinn_src vinnf 100
 xfbnetf vinpf vinnf inpf innf bufpf bufnf 0 fbnet
-xotaf inpf innf bufpf bufnf cmcf ibotaf vdd 0 ota
-xcmfbf bufpf bufnf vcmf cmcf ibcmfbf vdd 0 cmfb
+xotaf inpf innf bufpf bufnf cmcf ibotaf enf vdd 0 ota
+xcmfbf bufpf bufnf vcmf cmcf ibcmfbf enf vdd 0 cmfb
 xsamplerf bufpf bufnf cappf capnf vdd 0 vdd 0 sampler
-xcoref cappf capnf 0 ireff ibcf donepf donenf vdd 0 vtc_core
+xcoref cappf capnf 0 enf ireff ibcf donepf donenf vdd 0 vtc_core
 venf enf 0 {vdd}
 vtrimf4 trimf4 0 0
 vtrimf3 trimf3 0 {vdd}
@@ -20,7 +20,7 @@ vtrimf0 trimf0 0 0
 
 * sinks: both steered onto capacitor nodes held at vcm_ref
 xbiass ens trims0 trims1 trims2 trims3 trims4 irefs ibcs ibotas ibcmfbs vcms vdd 0 bias
-xcores capps capns vdd irefs ibcs doneps donens vdd 0 vtc_core
+xcores capps capns vdd ens irefs ibcs doneps donens vdd 0 vtc_core
 vholdp capps 0 dc {0.65*vdd} ac 1
 vholdn capns 0 dc {0.65*vdd}
 hdifference difference 0 poly(2) vholdp vholdn 0 1 -1
@@ -36,7 +36,7 @@ vtrims0 trims0 0 0
 
 * detector: its input held at the trip while the first stage is enabled
 xbiasd end trimd0 trimd1 trimd2 trimd3 trimd4 irefd ibcd ibotad ibcmfbd vcmd vdd 0 bias
-xcored trip capnd vdd irefd ibcd donepd donend vdd 0 vtc_core
+xcored trip capnd vdd end irefd ibcd donepd donend vdd 0 vtc_core
 vtrip trip 0 dc {0.5*vdd} ac 1
 vholdd capnd 0 dc {0.65*vdd}
 rotad ibotad 0 100k

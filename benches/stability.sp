@@ -20,15 +20,15 @@ xibc_o ibc_o ibc_o 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=10
 
 * buffer with the sampler closed onto the converter capacitors, sinks on their dummies
 xfb_c vinp vinn inp_c inn_c outp_c outn_c 0 fbnet
-xota_c inp_c inn_c oap_c oan_c cmc_c ibota_c vdd 0 ota
-xcm_c outp_c outn_c vcm_ref cmc_c ibcmfb_c vdd 0 cmfb
+xota_c inp_c inn_c oap_c oan_c cmc_c ibota_c vdd vdd 0 ota
+xcm_c outp_c outn_c vcm_ref cmc_c ibcmfb_c vdd vdd 0 cmfb
 xsampler_c outp_c outn_c capp_c capn_c vdd 0 vdd 0 sampler
-xcore_c capp_c capn_c 0 iref_c ibc_c donep_c donen_c vdd 0 vtc_core
+xcore_c capp_c capn_c 0 vdd iref_c ibc_c donep_c donen_c vdd 0 vtc_core
 
 * buffer with the sampler open, wire load only
 xfb_o vinp vinn inp_o inn_o outp_o outn_o 0 fbnet
-xota_o inp_o inn_o oap_o oan_o cmc_o ibota_o vdd 0 ota
-xcm_o outp_o outn_o vcm_ref_o cmc_o ibcmfb_o vdd 0 cmfb
+xota_o inp_o inn_o oap_o oan_o cmc_o ibota_o vdd vdd 0 ota
+xcm_o outp_o outn_o vcm_ref_o cmc_o ibcmfb_o vdd vdd 0 cmfb
 cwp_o outp_o 0 50f
 cwn_o outn_o 0 50f
 

@@ -7,12 +7,12 @@ xbias en trim0 trim1 trim2 trim3 trim4 iref ibc ibota ibcmfb vcm_ref vdd vss bia
 
 * input buffer
 xfbnet vinp vinn inp inn bufp bufn vss fbnet
-xota inp inn bufp bufn cmc ibota vdd vss ota
-xcmfb bufp bufn vcm_ref cmc ibcmfb vdd vss cmfb
+xota inp inn bufp bufn cmc ibota en vdd vss ota
+xcmfb bufp bufn vcm_ref cmc ibcmfb en vdd vss cmfb
 
 * samplers and converter pair
 xsampler bufp bufn capp capn trk trkb vdd vss sampler
-xcore capp capn win iref ibc donep donen vdd vss vtc_core
+xcore capp capn win en iref ibc donep donen vdd vss vtc_core
 
 * arbiter and clocks
 xarbiter donep donen win en outp outn sign vdd vss arbiter

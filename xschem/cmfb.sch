@@ -9,6 +9,7 @@ C {ipin.sym} -400 -360 0 0 {name=p_outn lab=outn}
 C {ipin.sym} -400 -320 0 0 {name=p_vcm_ref lab=vcm_ref}
 C {opin.sym} -400 -280 0 0 {name=p_cmc lab=cmc}
 C {ipin.sym} -400 -240 0 0 {name=p_ibcmfb lab=ibcmfb}
+C {ipin.sym} -400 -120 0 0 {name=p_en lab=en}
 C {iopin.sym} -400 -200 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 -160 0 0 {name=p_vss lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=0.35 L=520 model=res_high_po spiceprefix=X mult=1 comment="sense, near 520 kOhm so it barely loads the output"}
@@ -55,3 +56,18 @@ C {lab_pin.sym} 800 190 0 1 {name=l31 sig_type=std_logic lab=ibcmfb}
 C {lab_pin.sym} 760 220 0 0 {name=l32 sig_type=std_logic lab=ibcmfb}
 C {lab_pin.sym} 800 250 0 1 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 220 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=M7 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X comment="disable, tail to vdd so the error pair carries no current, L=0.5 against leakage hot"}
+C {lab_pin.sym} 20 410 0 1 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 440 0 0 {name=l36 sig_type=std_logic lab=en}
+C {lab_pin.sym} 20 470 0 1 {name=l37 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 20 440 0 1 {name=l38 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 260 440 0 0 {name=M8 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X comment="disable, diode load to vdd, L=0.5 against leakage hot"}
+C {lab_pin.sym} 280 410 0 1 {name=l39 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 440 0 0 {name=l40 sig_type=std_logic lab=en}
+C {lab_pin.sym} 280 470 0 1 {name=l41 sig_type=std_logic lab=load}
+C {lab_pin.sym} 280 440 0 1 {name=l42 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 520 440 0 0 {name=M9 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X comment="disable, ota top source gates to vdd, L=0.5 against leakage hot"}
+C {lab_pin.sym} 540 410 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 500 440 0 0 {name=l44 sig_type=std_logic lab=en}
+C {lab_pin.sym} 540 470 0 1 {name=l45 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 540 440 0 1 {name=l46 sig_type=std_logic lab=vdd}

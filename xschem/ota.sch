@@ -10,6 +10,7 @@ C {opin.sym} -400 -320 0 0 {name=p_outp lab=outp}
 C {opin.sym} -400 -280 0 0 {name=p_outn lab=outn}
 C {ipin.sym} -400 -240 0 0 {name=p_cmc lab=cmc}
 C {ipin.sym} -400 -200 0 0 {name=p_ibota lab=ibota}
+C {ipin.sym} -400 -80 0 0 {name=p_en lab=en}
 C {iopin.sym} -400 -160 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 -120 0 0 {name=p_vss lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=30 L=0.5 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X comment="input pair, 15 um2 gives 2 mV pair offset sigma, weak inversion for gm"}
@@ -98,3 +99,41 @@ C {lab_pin.sym} 1040 470 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 440 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X comment="load compensation, matches C1"}
 C {lab_pin.sym} 1300 410 0 0 {name=l67 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1300 470 0 0 {name=l68 sig_type=std_logic lab=vss}
+C {sky130_stdcells/inv_1.sym} 0 660 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ comment="enable complement, minimum size"}
+C {lab_pin.sym} -40 660 0 0 {name=l69 sig_type=std_logic lab=en}
+C {lab_pin.sym} 40 660 0 1 {name=l70 sig_type=std_logic lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} 260 660 0 0 {name=M17 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X comment="disable, tail to vss, minimum W adds under 1 fF, L=0.5 against leakage hot"}
+C {lab_pin.sym} 280 630 0 1 {name=l71 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 240 660 0 0 {name=l72 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 280 690 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 660 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 520 660 0 0 {name=M18 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X comment="disable, folding node to vss, minimum W adds under 1 fF, L=0.5 against leakage hot"}
+C {lab_pin.sym} 540 630 0 1 {name=l75 sig_type=std_logic lab=foldp}
+C {lab_pin.sym} 500 660 0 0 {name=l76 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 540 690 0 1 {name=l77 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 660 0 1 {name=l78 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 780 660 0 0 {name=M19 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X comment="disable, folding node to vss, minimum W adds under 1 fF, L=0.5 against leakage hot"}
+C {lab_pin.sym} 800 630 0 1 {name=l79 sig_type=std_logic lab=foldn}
+C {lab_pin.sym} 760 660 0 0 {name=l80 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 800 690 0 1 {name=l81 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 660 0 1 {name=l82 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 660 0 0 {name=M20 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X comment="disable, output sink drain to vss, minimum W adds under 1 fF, L=0.5 against leakage hot"}
+C {lab_pin.sym} 1060 630 0 1 {name=l83 sig_type=std_logic lab=sinkp}
+C {lab_pin.sym} 1020 660 0 0 {name=l84 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1060 690 0 1 {name=l85 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 660 0 1 {name=l86 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 660 0 0 {name=M21 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X comment="disable, output sink drain to vss, minimum W adds under 1 fF, L=0.5 against leakage hot"}
+C {lab_pin.sym} 1320 630 0 1 {name=l87 sig_type=std_logic lab=sinkn}
+C {lab_pin.sym} 1280 660 0 0 {name=l88 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1320 690 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 660 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=M22 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X comment="disable, nmos cascode gates to vss, L=0.5 against leakage hot"}
+C {lab_pin.sym} 20 850 0 1 {name=l91 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -20 880 0 0 {name=l92 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 910 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 880 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 260 880 0 0 {name=M23 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X comment="disable, pmos cascode gates to vdd, L=0.5 against leakage hot"}
+C {lab_pin.sym} 280 850 0 1 {name=l95 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 880 0 0 {name=l96 sig_type=std_logic lab=en}
+C {lab_pin.sym} 280 910 0 1 {name=l97 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 280 880 0 1 {name=l98 sig_type=std_logic lab=vdd}

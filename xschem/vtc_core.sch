@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} -400 0 0 0 {name=p_capp lab=capp}
 C {iopin.sym} -400 40 0 0 {name=p_capn lab=capn}
 C {ipin.sym} -400 80 0 0 {name=p_win lab=win}
+C {ipin.sym} -400 360 0 0 {name=p_en lab=en}
 C {iopin.sym} -400 120 0 0 {name=p_iref lab=iref}
 C {iopin.sym} -400 160 0 0 {name=p_ibc lab=ibc}
 C {opin.sym} -400 200 0 0 {name=p_donep lab=donep}
@@ -262,3 +263,36 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1240 2100 0 0 {name=RB L=120 model=res_hig
 C {lab_pin.sym} 1240 2070 0 0 {name=l_rb_p sig_type=std_logic lab=rb}
 C {lab_pin.sym} 1240 2130 0 0 {name=l_rb_m sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 2100 0 0 {name=l_rb_b sig_type=std_logic lab=vss}
+C {sky130_stdcells/inv_1.sym} 1240 1700 0 0 {name=XEN VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ comment="enable complement, minimum size"}
+C {lab_pin.sym} 1200 1700 0 0 {name=l158 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1280 1700 0 1 {name=l159 sig_type=std_logic lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1700 0 0 {name=MHG W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X comment="disable, sink gate line to vss, L=0.5 against leakage hot"}
+C {lab_pin.sym} 1520 1670 0 0 {name=l160 sig_type=std_logic lab=ngate}
+C {lab_pin.sym} 1480 1700 0 0 {name=l161 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1520 1730 0 0 {name=l162 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 1700 0 0 {name=l163 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2300 0 0 {name=MHR W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X comment="disable, reference cascode source to vss, minimum W adds under 1 fF, L=0.5 against leakage hot"}
+C {lab_pin.sym} 220 2270 0 0 {name=l164 sig_type=std_logic lab=refs}
+C {lab_pin.sym} 180 2300 0 0 {name=l165 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 220 2330 0 0 {name=l166 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 2300 0 0 {name=l167 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 460 2300 0 0 {name=MHSP W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X comment="disable, cascode source to vss, minimum W adds under 1 fF, L=0.5 against leakage hot"}
+C {lab_pin.sym} 480 2270 0 0 {name=l168 sig_type=std_logic lab=sdp}
+C {lab_pin.sym} 440 2300 0 0 {name=l169 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 480 2330 0 0 {name=l170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 480 2300 0 0 {name=l171 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2300 0 0 {name=MHSN W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X comment="disable, cascode source to vss, minimum W adds under 1 fF, L=0.5 against leakage hot"}
+C {lab_pin.sym} 740 2270 0 0 {name=l172 sig_type=std_logic lab=sdn}
+C {lab_pin.sym} 700 2300 0 0 {name=l173 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 740 2330 0 0 {name=l174 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 2300 0 0 {name=l175 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 980 2300 0 0 {name=MHCP W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X comment="disable, capacitor top to vss, minimum W adds under 1 fF, L=0.5 against leakage hot"}
+C {lab_pin.sym} 1000 2270 0 0 {name=l176 sig_type=std_logic lab=capp}
+C {lab_pin.sym} 960 2300 0 0 {name=l177 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1000 2330 0 0 {name=l178 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 2300 0 0 {name=l179 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 2300 0 0 {name=MHCN W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X comment="disable, capacitor top to vss, minimum W adds under 1 fF, L=0.5 against leakage hot"}
+C {lab_pin.sym} 1260 2270 0 0 {name=l180 sig_type=std_logic lab=capn}
+C {lab_pin.sym} 1220 2300 0 0 {name=l181 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1260 2330 0 0 {name=l182 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 2300 0 0 {name=l183 sig_type=std_logic lab=vss}

@@ -17,6 +17,9 @@ T {capn} 95 14 0 1 0.15 0.15 {}
 L 4 -120 40 -100 40 {}
 B 5 -122.5 37.5 -117.5 42.5 {name=win dir=in}
 T {win} -95 34 0 0 0.15 0.15 {}
+L 4 -120 60 -100 60 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=en dir=in}
+T {en} -95 54 0 0 0.15 0.15 {}
 L 4 100 60 120 60 {}
 B 5 117.5 57.5 122.5 62.5 {name=iref dir=inout}
 T {iref} 95 54 0 1 0.15 0.15 {}
