@@ -1,12 +1,14 @@
 vtc_core conversions through the sampler
 
 .param fine = 0
+.param margins = 0
 .param settle = 3
 .param iref_ua = 19.2
 .param buffer = 0.88
 .param vcm = {0.65*vdd}
 .csparam vsupply = {vdd}
 .csparam finesweep = {fine}
+.csparam marginprobes = {margins}
 .csparam settling = {settle}
 
 * Keep reltol at 1e-5, because the default lets the ramp integration error
@@ -66,9 +68,13 @@ set noaskquit
 save v(capp) v(capn) v(srcp) v(srcn) v(win) v(trk) v(donep) v(donen) i(vcore)
 + v(xcore.onp) v(xcore.onn) v(xcore.offp) v(xcore.detp) v(xcore.detn)
 + v(xcore.sdp) v(xcore.sdn) v(xcore.rsp) v(xcore.rsn) v(xcore.cdp) v(xcore.cdn) v(xcore.ngate)
-+ @m.xcore.xmskp.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xmskn.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcore.xmcsp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xmcsn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xcore.xmskp.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmskn.msky130_fd_pr__nfet_01v8[id]
+
+* Probe the devices only on the schematic, where they keep their names
+if marginprobes > 0
+  save @m.xcore.xmskp.msky130_fd_pr__nfet_01v8[vdsat] @m.xcore.xmskn.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xcore.xmcsp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xcore.xmcsn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  save @m.xcore.xmskp.msky130_fd_pr__nfet_01v8[id]
+end
 
 * Pick the step list
 echo "fine sweep = $&finesweep"
@@ -100,13 +106,18 @@ tran 0.05n $&tstop 0 0.2n
 wrdata core_wave.txt v(capp) v(capn) v(win) v(donep) v(donen) v(xcore.onp) v(xcore.offp) v(xcore.detp) v(xcore.sdp) v(xcore.cdp) v(xcore.ngate) v(trk)
 
 * Build the saturation margins of sinks and cascodes
-let msinkp = v(xcore.sdp) - v(xcore.rsp) - @m.xcore.xmskp.msky130_fd_pr__nfet_01v8[vdsat]
-let msinkn = v(xcore.sdn) - v(xcore.rsn) - @m.xcore.xmskn.msky130_fd_pr__nfet_01v8[vdsat]
-let mcascp = v(xcore.cdp) - v(xcore.sdp) - @m.xcore.xmcsp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let mcascn = v(xcore.cdn) - v(xcore.sdn) - @m.xcore.xmcsn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+if marginprobes > 0
+  let msinkp = v(xcore.sdp) - v(xcore.rsp) - @m.xcore.xmskp.msky130_fd_pr__nfet_01v8[vdsat]
+  let msinkn = v(xcore.sdn) - v(xcore.rsn) - @m.xcore.xmskn.msky130_fd_pr__nfet_01v8[vdsat]
+  let mcascp = v(xcore.cdp) - v(xcore.sdp) - @m.xcore.xmcsp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let mcascn = v(xcore.cdn) - v(xcore.sdn) - @m.xcore.xmcsn.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let idp = @m.xcore.xmskp.msky130_fd_pr__nfet_01v8[id]
+end
 let errp = v(capp) - v(srcp)
 let errn = v(capn) - v(srcn)
-let idp = @m.xcore.xmskp.msky130_fd_pr__nfet_01v8[id]
+
+* Take the drop across the sink's degeneration as its current
+let sinkdrop = v(xcore.rsp)
 
 * Measure each conversion after the settling ones
 let dt = vector(steps)
@@ -142,12 +153,14 @@ while k < steps
   let trip_max_ns = max(trip_max_ns, 1e9*max(tp, tn))
 
   * Take margins at the steering instants
-  meas tran msp find msinkp at=$&sp
-  meas tran msn find msinkn at=$&sn
-  meas tran mcp find mcascp at=$&sp
-  meas tran mcn find mcascn at=$&sn
-  let sink_margin_mv = min(sink_margin_mv, 1e3*min(msp, msn))
-  let casc_margin_mv = min(casc_margin_mv, 1e3*min(mcp, mcn))
+  if marginprobes > 0
+    meas tran msp find msinkp at=$&sp
+    meas tran msn find msinkn at=$&sn
+    meas tran mcp find mcascp at=$&sp
+    meas tran mcn find mcascn at=$&sn
+    let sink_margin_mv = min(sink_margin_mv, 1e3*min(msp, msn))
+    let casc_margin_mv = min(casc_margin_mv, 1e3*min(mcp, mcn))
+  end
 
   * Take the tracking error at the end of tracking
   meas tran ep find errp at=$&ttrack
@@ -178,20 +191,23 @@ let linearity_pct = 100*fit_dev_ps/abs(gain_ps_per_mv*(maximum(inputs) - minimum
 * Take sink and core currents over the measured periods
 let tfrom = settle*period
 let tsink = tfrom + 200n
-meas tran isink avg idp from=$&tfrom to=$&tsink
+if marginprobes > 0
+  meas tran isink avg idp from=$&tfrom to=$&tsink
+  let isink_ua = isink*1e6
+  echo "isink_ua = $&isink_ua"
+end
 meas tran icore avg i(vcore) from=$&tfrom to=$&tstop
-let isink_ua = isink*1e6
 let icore_ua = -icore*1e6
 
 * Compare the sink current of the first two measured conversions with the last
 let tlast = tstop - period
 let tlast_end = tlast + 240n
-meas tran isettled avg idp from=$&tlast to=$&tlast_end
+meas tran isettled avg sinkdrop from=$&tlast to=$&tlast_end
 let k = 0
 while k < 2
   let twarm = (settle + k)*period
   let twarm_end = twarm + 240n
-  meas tran iwarm avg idp from=$&twarm to=$&twarm_end
+  meas tran iwarm avg sinkdrop from=$&twarm to=$&twarm_end
   let warmup_pct = 100*(iwarm - isettled)/isettled
   let conversion = settle + k + 1
   echo "warmup_conversion = $&conversion"
@@ -206,10 +222,11 @@ echo "linearity_pct = $&linearity_pct"
 echo "step_min_ps_per_mv = $&step_min_ps"
 echo "step_max_ps_per_mv = $&step_max_ps"
 echo "trip_max_ns = $&trip_max_ns"
-echo "sink_margin_mv = $&sink_margin_mv"
-echo "casc_margin_mv = $&casc_margin_mv"
+if marginprobes > 0
+  echo "sink_margin_mv = $&sink_margin_mv"
+  echo "casc_margin_mv = $&casc_margin_mv"
+end
 echo "track_err_mv = $&track_err_mv"
-echo "isink_ua = $&isink_ua"
 echo "icore_ua = $&icore_ua"
 echo "missing_pulses = $&missing"
 .endc

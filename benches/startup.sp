@@ -98,7 +98,7 @@ xl4d ibcmfb4 0 load
 
 .control
 save v(en) v(xdut.win) v(outp) v(outn) v(sign) i(vmacro) v(xdut.xcore.ngate) v(xdut.xbias.nr)
-+ @m.xdut.xcore.xmskp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xmref.msky130_fd_pr__nfet_01v8[id]
++ v(xdut.xcore.rsp) v(xdut.xcore.rsref)
 + v(vcm3) i(vsup3) i(vsup4) i(v.xl1a.vm) i(v.xl2a.vm) i(v.xl3a.vm) i(v.xl4a.vm) v(x4.su) v(x1.pg) v(x2.pg) v(x3.pg) v(x4.pg)
 tran 20n 200u
 
@@ -131,8 +131,9 @@ echo "ibias_ua = $&ibias_ua"
 
 * Whole macro after re-enable
 let half = vsupply/2
-let idp = @m.xdut.xcore.xmskp.msky130_fd_pr__nfet_01v8[id]
-let idref = @m.xdut.xcore.xmref.msky130_fd_pr__nfet_01v8[id]
+* Take the drops across the degeneration of a sink and of the reference as their currents
+let idp = v(xdut.xcore.rsp)
+let idref = v(xdut.xcore.rsref)
 * Take the lowest level of the pair source, which must stay above -0.1 V
 meas tran nr_min min v(xdut.xbias.nr)
 let nr_min_mv = nr_min*1e3
@@ -147,12 +148,12 @@ meas tran sign_max max v(sign) from=$&tlow to=$&en_rise_t
 meas tran idis avg i(vmacro) from=$&tquiet to=$&en_rise_t
 let idis_ua = idis*1e6
 meas tran isink_off find idp at=$&en_rise_t
-let isink_off_na = isink_off*1e9
+let isink_off_uv = isink_off*1e6
 echo "outp_low_max_v = $&outp_max"
 echo "outn_low_max_v = $&outn_max"
 echo "sign_low_max_v = $&sign_max"
 echo "disabled_supply_ua = $&idis_ua"
-echo "disabled_sink_na = $&isink_off_na"
+echo "disabled_sink_drop_uv = $&isink_off_uv"
 
 * Measure the fourth and fifth conversions after power-up
 let tfrom = 1.7u
@@ -170,12 +171,12 @@ while k <= 5
   let tw0 = tw - 200n
   meas tran isink avg idp from=$&tw0 to=$&tw
   let dtk = (tp - tn)*1e12
-  let isk = isink*1e6
+  let isk = isink*1e3
   let twus = tw*1e6
   echo "powerup_conversion = $&k"
   echo "powerup_window_us = $&twus"
   echo "powerup_dt_ps = $&dtk"
-  echo "powerup_isink_ua = $&isk"
+  echo "powerup_sink_drop_mv = $&isk"
   let dt_settled = dt_settled + dtk/2
   let isink_settled = isink_settled + isk/2
   let tfrom = tw + 300n
@@ -205,18 +206,18 @@ while k <= 10
     let dtk = 0
     let missing = 1
   end
-  let isk = isink*1e6
+  let isk = isink*1e3
   let twus = tw*1e6
   echo "enable_conversion = $&k"
   echo "enable_window_us = $&twus"
   echo "enable_dt_ps = $&dtk"
   echo "enable_pulse_missing = $&missing"
-  echo "enable_isink_ua = $&isk"
+  echo "enable_sink_drop_mv = $&isk"
   if k = 4 | k = 5
     let dt_error = 100*(dtk/dt_settled - 1)
     let isink_error = 100*(isk/isink_settled - 1)
     echo "enable_dt_error_pct = $&dt_error"
-    echo "enable_isink_error_pct = $&isink_error"
+    echo "enable_sink_error_pct = $&isink_error"
   end
   let tfrom = tw + 300n
   let k = k + 1
