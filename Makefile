@@ -9,6 +9,7 @@ CELLS := bias ota cmfb fbnet sampler vtc_core arbiter clockgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 SIM = signoff sim $(CONFIG)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RUNS = build/signoff/poisevtc.sim
 
 .PHONY: all netlist sim mc trim model layout test test-tcl signoff clean
@@ -40,8 +41,12 @@ trim: netlist
 model:
 	@echo "make model: the behavioural model is not built yet (listed in signoff/pending)"; exit 1
 
+# Draw vtc_core, check it with Magic's full rules and extract it
 layout:
-	@echo "make layout: the drawn vtc_core is not built yet (listed in signoff/pending)"; exit 1
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/check.tcl > check.log 2>&1 || { tail -20 check.log; exit 1; }
+	@grep -E '^(layout:|drc|capacitance)' build/layout/check.log
+	@grep -q '^drc errors = 0$$' build/layout/check.log || { echo "error: Magic found DRC errors, see build/layout/check.log"; exit 1; }
 
 test-tcl:
 	tclsh tests/run.tcl

@@ -58,7 +58,23 @@ Both plots come from the `ramp` bench at tt in the run above, drawn by doc/plot_
 
 The noise estimate is the root sum of four terms, each referred to the input through the buffer gain: the buffer and fbnet sampled with kT/C, the two detectors at their trip, each sink's own current noise integrated over its ramp, and the current common to both sinks integrated between the two trips at +250 mV. The last two include the flicker noise of the sinks and their reference from 1 kHz.
 
-Rows not met yet stand in [signoff/pending](signoff/pending) with their best figure and reason. The model, the drawn core and the planted faults are not built yet.
+Rows not met yet stand in [signoff/pending](signoff/pending) with their best figure and reason. The model and the planted faults are not built yet.
+
+## Layout
+
+vtc_core is the drawn block. layout/vtc_core.tcl draws it in Magic with the kit's device generators and standard cells, and `make layout` runs it, checks it with Magic's full rules and extracts it. The core is 128 um wide and 147 um tall. The capacitor array is at the top, then the detectors beside their capacitor taps with the done latches between them, the steering switches and cascodes, the two sink rows with the reference in the middle, and the degeneration resistors. The gate-line filter and the cascode bias are placed at the bottom, outside the matched rows. The positive side is drawn on the left and the negative side is its mirror image.
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | No violation |
+| LVS against build/xschem/vtc_core.spice | 109 devices and 9 ports match |
+| Wiring capacitance to ground of capp and capn (`make layout`) | 81.84 fF and 81.87 fF |
+
+The DRC and LVS rows come from `signoff run signoff/vtc_core.toml --only drc,lvs,pex` after `make layout`.
+
+![vtc_core layout](doc/vtc_core_layout.png)
+
+The picture is drawn by doc/plot_layout.py from build/layout/vtc_core.gds.
 
 ## Tools
 
@@ -102,7 +118,8 @@ CI runs the same command from `.ci/run`, after printing signoff/pending. A whole
 | `make trim CORNER=ss` | The production trim procedure at that corner, then an 11-step ramp at the chosen code |
 | `make mc` | The offset bench with its 30 fixed-seed mismatch samples at tt |
 | `make test` | Netlists, Tcl tests and `signoff run` |
-| `make model`, `make layout` | Not built yet. Both stop with a message |
+| `make layout` | Draws vtc_core in Magic, checks it with Magic's full rules, extracts it and prints the capacitance to ground of capp and capn |
+| `make model` | Not built yet. It stops with a message |
 
 ## Trim procedure
 
@@ -118,4 +135,5 @@ tcl/trim.tcl is the tester procedure. At each code it runs five conversions, dis
 | tcl | Pulse-pair measurement and the trim procedure |
 | tests | Tests of the Tcl code, with their inputs in tests/cases |
 | signoff | The sign-off configuration, the locked limits and the pending list |
-| doc | The design review table and the record of failed design attempts |
+| layout | vtc_core.tcl, the Magic script that draws vtc_core, and check.tcl, which `make layout` runs on it |
+| doc | The design review table, the record of failed design attempts and the layout picture of vtc_core |
