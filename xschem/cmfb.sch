@@ -26,32 +26,32 @@ C {lab_pin.sym} 520 30 0 0 {name=l8 sig_type=std_logic lab=sense}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X comment="sense bypass, matches C1"}
 C {lab_pin.sym} 780 -30 0 0 {name=l9 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 780 30 0 0 {name=l10 sig_type=std_logic lab=sense}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 0 0 0 {name=M1 W=1 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X comment="error pair, small W/L for low gm, keeps the cm crossover below the dm one"}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=M1 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X comment="error pair, standard vt sets the tail low enough to keep the pair saturated at ss, small W/L for low gm"}
 C {lab_pin.sym} 1060 -30 0 1 {name=l11 sig_type=std_logic lab=load}
 C {lab_pin.sym} 1020 0 0 0 {name=l12 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1060 30 0 1 {name=l13 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1060 0 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=M2 W=1 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X comment="error pair, matches M1"}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=M2 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X comment="error pair, matches M1"}
 C {lab_pin.sym} 1320 -30 0 1 {name=l15 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=vcm_ref}
 C {lab_pin.sym} 1320 30 0 1 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1320 0 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=M3 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X comment="diode load, balances M4"}
+C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=M3 W=8 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X comment="diode load, balances M4"}
 C {lab_pin.sym} 20 250 0 1 {name=l19 sig_type=std_logic lab=load}
 C {lab_pin.sym} -20 220 0 0 {name=l20 sig_type=std_logic lab=load}
 C {lab_pin.sym} 20 190 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 220 0 1 {name=l22 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 260 220 0 0 {name=M4 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X comment="diode load, reference of the ota top sources at 1:10"}
+C {sky130_fd_pr/pfet_01v8.sym} 260 220 0 0 {name=M4 W=8 L=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X comment="diode load, reference of the ota top sources at 1:8, same L as theirs"}
 C {lab_pin.sym} 280 250 0 1 {name=l23 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 240 220 0 0 {name=l24 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 280 190 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 220 0 1 {name=l26 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 520 220 0 0 {name=M5 W=1 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X comment="tail 8 uA, four units of the 2 uA ibcmfb"}
+C {sky130_fd_pr/nfet_01v8.sym} 520 220 0 0 {name=M5 W=2 L=2 nf=1 mult=5 model=nfet_01v8 spiceprefix=X comment="tail 10 uA, five units of the 2 uA ibcmfb, the current lifts the cmc pole, W=2 for 0.1 V vdsat at ss"}
 C {lab_pin.sym} 540 190 0 1 {name=l27 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 500 220 0 0 {name=l28 sig_type=std_logic lab=ibcmfb}
 C {lab_pin.sym} 540 250 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 220 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 780 220 0 0 {name=M6 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X comment="reference diode for ibcmfb"}
+C {sky130_fd_pr/nfet_01v8.sym} 780 220 0 0 {name=M6 W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X comment="reference diode for ibcmfb"}
 C {lab_pin.sym} 800 190 0 1 {name=l31 sig_type=std_logic lab=ibcmfb}
 C {lab_pin.sym} 760 220 0 0 {name=l32 sig_type=std_logic lab=ibcmfb}
 C {lab_pin.sym} 800 250 0 1 {name=l33 sig_type=std_logic lab=vss}

@@ -13,12 +13,12 @@ C {ipin.sym} -400 -200 0 0 {name=p_ibota lab=ibota}
 C {ipin.sym} -400 -80 0 0 {name=p_en lab=en}
 C {iopin.sym} -400 -160 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 -120 0 0 {name=p_vss lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=30 L=0.5 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X comment="input pair, 15 um2 gives 2 mV pair offset sigma, weak inversion for gm"}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=240 L=0.5 nf=24 mult=1 model=nfet_01v8_lvt spiceprefix=X comment="input pair, 120 um2 gives 0.7 mV pair offset sigma, weak inversion for gm"}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 0 0 0 {name=M2 W=30 L=0.5 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X comment="input pair, matches M1"}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 0 0 0 {name=M2 W=240 L=0.5 nf=24 mult=1 model=nfet_01v8_lvt spiceprefix=X comment="input pair, matches M1"}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 280 30 0 1 {name=l7 sig_type=std_logic lab=tail}
@@ -33,12 +33,12 @@ C {lab_pin.sym} 800 -30 0 1 {name=l13 sig_type=std_logic lab=ibota}
 C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=ibota}
 C {lab_pin.sym} 800 30 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=M5 W=20 L=0.5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X comment="top source 38 uA, ten units of the cmfb diode, 0.17 V vdsat for headroom at ss"}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=M5 W=64 L=1.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X comment="top source 38 uA, eight units of the cmfb diode, 96 um2 for 0.6 mV vt sigma, more area costs cm phase margin"}
 C {lab_pin.sym} 1060 30 0 1 {name=l17 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1060 -30 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=M6 W=20 L=0.5 nf=10 mult=1 model=pfet_01v8 spiceprefix=X comment="top source, matches M5"}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=M6 W=64 L=1.5 nf=8 mult=1 model=pfet_01v8 spiceprefix=X comment="top source, matches M5"}
 C {lab_pin.sym} 1320 30 0 1 {name=l21 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1320 -30 0 1 {name=l23 sig_type=std_logic lab=vdd}
@@ -63,12 +63,12 @@ C {lab_pin.sym} 800 190 0 1 {name=l37 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 760 220 0 0 {name=l38 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 800 250 0 1 {name=l39 sig_type=std_logic lab=sinkp}
 C {lab_pin.sym} 800 220 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 220 0 0 {name=M11 W=1 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X comment="output sink 10 uA, two units, small gm for low noise"}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 220 0 0 {name=M11 W=1 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X comment="output sink 10 uA, four long units halve its vt sigma, small gm for low noise"}
 C {lab_pin.sym} 1060 190 0 1 {name=l41 sig_type=std_logic lab=sinkn}
 C {lab_pin.sym} 1020 220 0 0 {name=l42 sig_type=std_logic lab=ibota}
 C {lab_pin.sym} 1060 250 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 220 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 220 0 0 {name=M12 W=1 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X comment="output sink, matches M11"}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 220 0 0 {name=M12 W=1 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X comment="output sink, matches M11"}
 C {lab_pin.sym} 1320 190 0 1 {name=l45 sig_type=std_logic lab=sinkp}
 C {lab_pin.sym} 1280 220 0 0 {name=l46 sig_type=std_logic lab=ibota}
 C {lab_pin.sym} 1320 250 0 1 {name=l47 sig_type=std_logic lab=vss}
@@ -93,11 +93,11 @@ C {lab_pin.sym} 800 410 0 1 {name=l61 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 760 440 0 0 {name=l62 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 800 470 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 440 0 1 {name=l64 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 440 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X comment="load compensation 0.8 pF, dm crossover near 31 MHz with 61 deg at ss"}
-C {lab_pin.sym} 1040 410 0 0 {name=l65 sig_type=std_logic lab=outp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 440 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X comment="load compensation 0.8 pF, dm crossover near 26 MHz with 62 deg at ss, sampler open"}
+C {lab_pin.sym} 1040 410 0 0 {name=l65 sig_type=std_logic lab=czp}
 C {lab_pin.sym} 1040 470 0 0 {name=l66 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 440 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X comment="load compensation, matches C1"}
-C {lab_pin.sym} 1300 410 0 0 {name=l67 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1300 410 0 0 {name=l67 sig_type=std_logic lab=czn}
 C {lab_pin.sym} 1300 470 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {sky130_stdcells/inv_1.sym} 0 660 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ comment="enable complement, minimum size"}
 C {lab_pin.sym} -40 660 0 0 {name=l69 sig_type=std_logic lab=en}
@@ -137,3 +137,11 @@ C {lab_pin.sym} 280 850 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 880 0 0 {name=l96 sig_type=std_logic lab=en}
 C {lab_pin.sym} 280 910 0 1 {name=l97 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 280 880 0 1 {name=l98 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 1560 440 0 0 {name=RZ1 W=1.41 L=65 model=res_high_po spiceprefix=X mult=1 comment="15 kOhm puts a zero near 13 MHz with C1, returns the phase that the input pair's gate capacitance takes from the loops"}
+C {lab_pin.sym} 1560 410 0 0 {name=lz69 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1560 470 0 0 {name=lz70 sig_type=std_logic lab=czp}
+C {lab_pin.sym} 1540 440 0 0 {name=lz71 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1820 440 0 0 {name=RZ2 W=1.41 L=65 model=res_high_po spiceprefix=X mult=1 comment="zero resistor, matches RZ1"}
+C {lab_pin.sym} 1820 410 0 0 {name=lz72 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1820 470 0 0 {name=lz73 sig_type=std_logic lab=czn}
+C {lab_pin.sym} 1800 440 0 0 {name=lz74 lab=vss}
