@@ -361,7 +361,7 @@ tap bottom vss 29.4 7.205
 # Place the done latches and the window inverter in one row of kit cells, mirrored
 set rowY 60.3
 set lanes {setp 63.8 convp 63.8 donebp 64.5 convbp 64.5 donep 65.2 offdp 65.2
-    detp 65.9 win 65.9 winb 66.6 onp 67.3 offp 68.0 ondp 68.7}
+    detp 65.9 win 65.9 winb 66.6 onp 67.3 offp 68.0 ondp 68.7 en 64.5 enb 69.4}
 set cellPins {
     tapvpwrvgnd_1 {0.46 {}}
     inv_1 {1.38 {A {0.445 1.19} Y {0.905 1.19}}}
@@ -384,7 +384,7 @@ set logic {
 array set ends {}
 proc laneOf {net} {
     global lanes
-    if {$net in {win winb}} { return [dict get $lanes $net] }
+    if {[dict exists $lanes $net]} { return [dict get $lanes $net] }
     return [dict get $lanes [string range $net 0 end-1]p]
 }
 proc pin {net x y} {
@@ -417,6 +417,12 @@ place sky130_fd_sc_hd__inv_1 -0.69 $rowY
 place sky130_fd_sc_hd__tapvpwrvgnd_1 0.69 $rowY
 pin win -0.245 [expr {$rowY + 1.19}]
 pin winb 0.215 [expr {$rowY + 1.19}]
+
+# Place the enable inverter at the outer end of the positive row
+place sky130_fd_sc_hd__inv_1 -15.41 $rowY
+pin en -14.965 [expr {$rowY + 1.19}]
+pin enb -14.505 [expr {$rowY + 1.19}]
+lappend ends(en) -12.9
 
 # Strap the logic supplies back to the trunks on their own
 foreach side {-1 1} {
@@ -496,6 +502,70 @@ foreach side {-1 1} suffix {p n} {
         lappend ends($net$suffix) [expr {$side * $x}]
     }
 }
+
+# Hang the capacitor pull-downs from the enable lane beside the outer dummies, mirrored
+set pullDownTop [device nfet_01v8 w 0.42 l 0.5 nf 1 guard 1 botc 0]
+set enableLane [dict get $lanes enb]
+foreach side {-1 1} net {capp capn} {
+    set x [expr {$side * 20.5}]
+    place $pullDownTop $x 50.755
+    tap cascodes $net [expr {$side * 20.895}] 50.6
+    hwire m1 50.6 [expr {$side * 20.105}] [expr {$side * 18.62}] 0.23
+    ringtie [expr {$side * 19.535}] 50.6
+    vwire m1 $x 51.085 51.75 0.23
+    narrowvia $x 51.75
+    vwire m2 $x 51.75 $enableLane 0.3
+    cut m2 $x $enableLane
+    lappend ends(enb) $x
+}
+
+# Take the enable line down the centre line to a run under the resistor channel
+# The capacitor tracks and drops fence in everything above the cascode channel, so the
+# line leaves through the gap between the two on switches and crosses neither net.
+set enableRun 23.7
+vwire m2 0.8 59.05 $enableLane 0.26
+cut m2 0.8 $enableLane
+lappend ends(enb) 0.8
+cut m2 0.8 59.05
+hwire m3 59.05 0.0 0.8 0.3
+vwire m3 0.0 $enableRun 59.05 0.3
+cut m2 0.0 $enableRun
+hwire m2 $enableRun -45.785 45.785 0.3
+
+# Pull the sink drains down at the open ends of the sink channel, mirrored
+set pullDown [device nfet_01v8 w 0.42 l 0.5 nf 1 guard 1]
+foreach side {-1 1} net {sdp sdn} {
+    set x [expr {$side * 45.3}]
+    place $pullDown $x 38.5 90
+    tap sinks $net $x 38.1
+    ringtie $x 39.465
+    tap sinks vss2 $x 39.465
+    set gateX [expr {$x + $side * 0.485}]
+    vwire m1 $gateX $enableRun 38.5 0.23
+    cut m1 $gateX $enableRun
+}
+
+# Pull the reference and the gate line down beside the filter resistor
+foreach {x groundX} {27.8 26.9 35.0 36.6} {
+    place $pullDown $x 21.3 90
+    ringtie $x 20.335
+    vwire m1 $x 20.335 20.9 0.23
+    hwire m1 20.335 $x $groundX 0.23
+    tap resistors vss $groundX 20.335
+    hwire m1 21.3 [expr {$x + 0.485}] [expr {$x + 0.95}] 0.23
+    narrowvia [expr {$x + 0.95}] 21.3
+    vwire m2 [expr {$x + 0.95}] 21.3 $enableRun 0.26
+}
+
+# Reach the reference link and the gate-line link from the drains
+vwire m1 27.8 21.7 22.9 0.23
+stack 27.8 22.9 m1 m3
+vwire m3 27.8 22.9 [dict get $track(resistors) refs] 0.3
+vwire m1 35.0 21.7 22.6 0.23
+hwire m1 22.6 31.5 35.0 0.23
+stack 31.5 22.6 m1 m3
+
+# Run each lane across its ends
 foreach net [array names ends] {
     hwire m3 [laneOf $net] [tcl::mathfunc::min {*}$ends($net)] [tcl::mathfunc::max {*}$ends($net)] 0.3
 }
@@ -570,17 +640,17 @@ foreach channel {bottom resistors sinks cascodes} { tracks $channel }
 
 # Label the ports in the schematic's order, then the inner nets that benches probe
 foreach {layer x y name} {
-    m4 -61.0 90.0 capp  m4 61.0 90.0 capn  m3 -5.0 65.9 win  m3 32.3 20.0 iref
-    m3 53.5 30.0 ibc  m3 -10.5 65.2 donep  m3 10.5 65.2 donen  m3 -63.6 100.0 vdd
-    m3 -62.2 100.0 vss
-} index {1 2 3 4 5 6 7 8 9} {
+    m4 -61.0 90.0 capp  m4 61.0 90.0 capn  m3 -5.0 65.9 win  m3 -13.0 64.5 en
+    m3 32.3 20.0 iref  m3 53.5 30.0 ibc  m3 -10.5 65.2 donep  m3 10.5 65.2 donen
+    m3 -63.6 100.0 vdd  m3 -62.2 100.0 vss
+} index {1 2 3 4 5 6 7 8 9 10} {
     tag $layer $x $y $name $index
 }
 foreach {layer x y name} {
     m3 -30.0 65.9 detp  m3 30.0 65.9 detn  m3 -30.0 67.3 onp  m3 30.0 67.3 onn
     m3 -30.0 68.0 offp  m3 30.0 68.0 offn  m2 -20.0 45.425 sdp  m2 20.0 47.825 sdn
     m2 -20.0 35.775 rsp  m2 20.0 38.175 rsn  m2 -5.0 46.025 cdp  m2 5.0 47.225 cdn
-    m2 -20.0 43.025 ngate
+    m2 -20.0 43.025 ngate  m2 -20.0 36.975 rsref
 } {
     tag $layer $x $y $name
 }

@@ -64,11 +64,13 @@ Rows not met yet stand in [signoff/pending](signoff/pending) with their best fig
 
 vtc_core is the drawn block. layout/vtc_core.tcl draws it in Magic with the kit's device generators and standard cells, and `make layout` runs it, checks it with Magic's full rules and extracts it. The core is 128 um wide and 147 um tall. The capacitor array is at the top, then the detectors beside their capacitor taps with the done latches between them, the steering switches and cascodes, the two sink rows with the reference in the middle, and the degeneration resistors. The gate-line filter and the cascode bias are placed at the bottom, outside the matched rows. The positive side is drawn on the left and the negative side is its mirror image.
 
+The enable inverter sits at the outer end of the positive logic row. Its output drops to the two capacitor pull-downs beside the outer steering dummies, and runs down the centre line to a line under the resistor channel. That line feeds the two sink-drain pull-downs at the open ends of the sink channel and the reference and gate-line pull-downs beside the filter resistor. The capacitor pull-downs are mirror images of each other, as are the sink-drain pull-downs, and the enable line does not run along capp or capn.
+
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | No violation |
-| LVS against build/xschem/vtc_core.spice | 109 devices and 9 ports match |
-| Wiring capacitance to ground of capp and capn (`make layout`) | 81.84 fF and 81.87 fF |
+| LVS against build/xschem/vtc_core.spice | 117 devices and 10 ports match |
+| Wiring capacitance to ground of capp and capn (`make layout`) | 82.13 fF and 82.16 fF |
 
 The DRC and LVS rows come from `signoff run signoff/vtc_core.toml --only drc,lvs,pex` after `make layout`.
 
