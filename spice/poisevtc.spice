@@ -25,15 +25,15 @@ cw_inn inn vss 10f
 * buffer outputs to the samplers, across the core
 cw_bufp bufp vss 40f
 cw_bufn bufn vss 40f
-* capacitor tops and detector inputs
-cw_capp capp vss 25f
-cw_capn capn vss 25f
-* switch and steering gate lines, along the core
+* sampler outputs to the core's capacitor ports
+cw_capp capp vss 5f
+cw_capn capn vss 5f
+* switch gate lines along the sampler, window line up to the core's edge
 cw_trk trk vss 40f
 cw_trkb trkb vss 40f
-cw_win win vss 40f
-* trimmed reference into the core's mirror
-cw_iref iref vss 30f
+cw_win win vss 15f
+* trimmed reference up to the core's edge
+cw_iref iref vss 15f
 * done lines to the arbiter
 cw_donep donep vss 15f
 cw_donen donen vss 15f
