@@ -51,10 +51,14 @@ layout:
 test-tcl:
 	tclsh tests/run.tcl
 
-signoff: netlist
-	signoff run $(CONFIG)
+# Sign off the macro and the drawn core, and fail if either fails
+signoff: netlist layout
+	@status=0; \
+	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/vtc_core.toml || status=1; \
+	exit $$status
 
-test: netlist test-tcl signoff
+test: netlist layout test-tcl signoff
 
 clean:
 	rm -rf build
