@@ -145,3 +145,47 @@ settling starts late while the buffer slews. The larger detector raised it to
 0.96 mV. Wider sampler switches (6/0.15 and 12/0.35) bring it to 0.75 mV. A
 step 125 ns before tracking leaves 0.03 mV.
 
+
+Bias warm-up after enable
+-------------------------
+
+With the gate-line pole raised, a whole-macro run that takes en low for 2 us
+in mid-conversion still gave the fourth conversion after en rises 63% off at
+tt (``startup`` bench). The bias itself was slow. Its start-up pulled the
+mirror gate line to 0.27 V, the reference rose to 5.6 times its value, and it
+then relaxed with a time constant near 1 us, because that one gate line held
+the core's mirror and all 80 DAC and output units, near 14 pF, driven by a
+2.2 uA branch. Four attempts followed, each on a bias-only deck that steps en
+and the trim code.
+
+1. A weaker start-up device (0.42/8) cut the overshoot to 1.85 times, but
+   the 1 us tail stayed, and the reference took 9 us to come within 0.1%.
+2. A separate DAC gate line, driven by a 24-unit diode from an nfet copy of
+   the pair's diode, with a smaller core, came within 0.1% 1.1 us after en at
+   tt and 1.8 us at ss. Its noise estimate was 388 uV at tt, with the
+   term common to both sinks at 324 uV: the pair's diode at 2.2 uA reached the
+   sinks with nothing but the 3 MHz gate-line pole to filter it, because the
+   slow line had been the filter.
+3. The line, fed through a copy of the core current, drives the DAC gates
+   through a 450 kOhm resistor that filters it near 22 kHz, and an lvt switch
+   shorts that resistor until a timer, armed by en low or by the supply
+   rising, runs out near 2 us after the core starts. Enable now settled within
+   0.1% in 1.0 to 1.2 us and the noise was 242 uV at tt. A trim change from 12
+   to 28 took 10 to 18 us to settle, because a bit's units stopped while
+   switched off and restarted through their drain capacitance against the
+   filtered gates.
+4. Bits steered to a dump instead of switched off, with one shared dump
+   cascode, still took 10 us: the output and dump nodes moved by 26 and 97 mV
+   when 16 units changed sides, and the units' drain capacitance kicked the
+   filtered gates by 0.9 mV. A cascode for each bit, holding its units'
+   drains still, with the off side dumped straight to vss, left 4 us at ss,
+   because the bit's node then swung by 1.1 V.
+
+The bias now has a cascode for each bit and dumps an off bit into a diode of
+the reference's size, so the steered node moves by at most 0.3 V. A trim step
+settles to 0.1% within 6 ns at tt, ss and ff and within 1.5 us at ff, 85 C,
+1.62 V, where it is within 0.14% after 0.3 us. After en rises the fourth
+conversion is within 0.08% of the settled time difference at tt, ss and ff
+(``startup`` bench, schematic). The dump carries the off bits' current, near
+10 uA at code 12, and the line near 13 uA, so the bias takes 107 uW at tt
+against 62 uW before.
