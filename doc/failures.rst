@@ -145,6 +145,8 @@ settling starts late while the buffer slews. The larger detector raised it to
 0.96 mV. Wider sampler switches (6/0.15 and 12/0.35) bring it to 0.75 mV. A
 step 125 ns before tracking leaves 0.03 mV.
 
+The full-scale step of the ``settling`` bench now leaves 0.30 mV at ss on the
+macro with the extracted core (commit ac41715), after the OTA was resized.
 
 Bias warm-up after enable
 -------------------------
