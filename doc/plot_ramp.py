@@ -3,7 +3,7 @@
 #
 # Writes doc/ramp_waveforms.png and doc/ramp_transfer.png from the waveform
 # file of a ramp run, for example
-#   python3 doc/plot_ramp.py build/signoff/poisevtc/spec/ramp/tt/ramp.txt tt
+#   python3 doc/plot_ramp.py build/signoff/poisevtc/spec/ramp/tt/ramp.txt tt "core extracted"
 
 import sys
 
@@ -13,6 +13,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 path, corner = sys.argv[1], sys.argv[2]
+# What the run simulated, for the titles: "schematic" or "core extracted"
+source = sys.argv[3] if len(sys.argv) > 3 else "schematic"
 with open(path) as handle:
     names = handle.readline().split()
 data = np.loadtxt(path, skiprows=1)
@@ -36,7 +38,7 @@ for axis, unit in zip(axes, ["V", "V", "V"]):
     axis.legend(loc="right", fontsize=8)
     axis.grid(True, alpha=0.3)
 axes[2].set_xlabel("time (ns)")
-axes[0].set_title(f"One conversion at +250 mV, schematic, {corner}")
+axes[0].set_title(f"One conversion at +250 mV, {source}, {corner}")
 figure.tight_layout()
 figure.savefig("doc/ramp_waveforms.png", dpi=80)
 
@@ -62,7 +64,7 @@ figure, axis = plt.subplots(figsize=(6, 4))
 axis.plot(inputs, differences, "o-")
 axis.set_xlabel("differential input (mV)")
 axis.set_ylabel("t(outp) - t(outn) (ns)")
-axis.set_title(f"Stepped ramp at the default code, schematic, {corner}")
+axis.set_title(f"Stepped ramp at the default code, {source}, {corner}")
 axis.grid(True, alpha=0.3)
 figure.tight_layout()
 figure.savefig("doc/ramp_transfer.png", dpi=80)

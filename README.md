@@ -11,7 +11,7 @@ poisevtc is a differential voltage-to-time front end for the baseband ADC of a S
  en, trim0..4 ── bias ── iref (trimmed), ibc, ibota, ibcmfb, vcm_ref
 ```
 
-The circuit is a first cut on transistors. Every block is drawn as an xschem schematic and simulated with junction areas and estimated wire loads. No block is laid out yet.
+Every block is an xschem schematic, simulated with junction areas and estimated wire loads. vtc_core, the matched converter pair with its capacitors, sinks and detectors, is also drawn in Magic, and the macro configuration simulates its extracted layout in place of its schematic.
 
 ## Pins
 
@@ -19,46 +19,52 @@ The circuit is a first cut on transistors. Every block is drawn as an xschem sch
 |---|---|---|
 | vinp, vinn | input | Differential input, plus and minus 250 mV around 0.9 V, at most 100 Ohm a side |
 | clk | input | 2 MHz, 50% duty within 2%. High tracks, low converts |
-| en | input | High enables the macro. Low removes all bias and holds the outputs low |
+| en | input | High enables the macro. Low removes all bias, holds the start-up off, pulls every bias gate and floating node to a rail, and holds outp, outn and sign low |
 | trim0 to trim4 | input | Static trim code of the sink current, trim4 the MSB, default 12 (01100). The gain falls as the code rises |
 | outp, outn | output | Pulse pair. Each rises when its side's detector trips and falls when the window closes |
 | sign | output | High when vinp is above vinn. Valid from the later pulse until the next window |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 
-The time difference is t(outp) minus t(outn). The first three conversions after power-up, enable or a trim change are not valid, because the sinks' low-passed gate line is still settling.
+The time difference is t(outp) minus t(outn). The first three conversions after power-up, enable or a trim change are not valid, while the bias and the sinks' low-passed gate line settle. From the fourth, the reference current is within 0.2% of its settled value at every corner (the `warmup` row).
 
 ## Results
 
-Every figure below comes from the schematic in ngspice, at the corner named. tt is 1.8 V and 27 C, ss is 1.62 V, -40 C with high resistance and capacitance, ff is 1.98 V, 85 C with low resistance and capacitance. The noise figure is an estimate from `.noise`, because ngspice has no periodic noise analysis for this clocked circuit.
+tt is 1.8 V and 27 C, ss is 1.62 V, -40 C with high resistance and capacitance, ff is 1.98 V, 85 C with low resistance and capacitance. Unless a row says otherwise, the figures come from the CI run of commit c8fda46 in a clean clone (`.ci/run`, which calls `make test` and so `signoff run signoff/poisevtc.toml`). In that configuration vtc_core is its extracted layout and every other block its schematic ("core extracted" below). "Schematic" means every block from its schematic. The noise figures are estimates from `.noise`, because ngspice has no periodic noise analysis for this clocked circuit.
 
-The figures were made by `signoff run signoff/poisevtc.toml` on the netlists of commit 7db7786 (13.7 minutes on 8 cores, 99 CPU minutes), except where a row names another run.
+| Figure | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| Conversion errors on the 11-step ramp (`ramp`) | 0 | 0 | 0 | 0 | core extracted | met |
+| Gain after trim, ps/mV (`trim`) | 38.8 to 41.2 | 39.70 (code 12) | 39.69 (code 28) | 39.76 (code 2) | core extracted | met |
+| Linearity after trim, % of span (`trim`) | 1.0 (stretch 0.3) | 0.027 | 0.199 | 0.020 | core extracted | met, stretch met |
+| Gain at the default code 12, ps/mV (`trim`) | 34 to 46 (stretch) | 39.70 | 56.92 | 28.72 | core extracted | stretch missed |
+| Input-referred noise, uV rms, estimate (`noise`) | 300 | 234.2 | 222.2 | 255.7 | core extracted | met |
+| The same on the schematic (`signoff sim signoff/poisevtc.toml noise --corner tt,ss,ff --schematic`, commit c8fda46) | 300 | 237.4 | 224.0 | 262.9 | schematic | met |
+| Offset sigma, 30 fixed seeds, mV (`offset`) | 8 | 3.77 | | | core extracted | met |
+| The same on the schematic (`signoff sim signoff/poisevtc.toml offset --corner tt --schematic`, commit ac41715) | 8 | 3.65 | | | schematic | met |
+| Differential loop phase margin, deg, sampler closed and open (`stability`) | 55 | 85.1, 63.6 | 86.0, 63.5 | 84.6, 64.0 | schematic | met |
+| Common-mode loop phase margin, deg, sampler closed and open (`stability`) | 55 | 87.5, 65.8 | 92.0, 70.1 | 84.0, 61.6 | schematic | met |
+| Reference after start-up over a forced start: 1 us ramp, 100 us ramp, en step, whole-macro re-enable (`startup`) | 0.98 to 1.02 | 1.000 to 1.0001 | 1.000 to 1.0002 | 1.000 to 1.0001 | core extracted | met |
+| Reference error of the fourth conversion after power-up, en or a trim change, % (`warmup`, a row of this design) | 0.2 | 0.015 | 0.016 | 0.085 | schematic (bias) | met |
+| Fourth conversion after a whole-macro en toggle: time difference and sink current against settled, % (`startup`) | | -0.075, 0.019 | 0.009, 0.027 | -0.035, 0.059 | core extracted | |
+| Supply current with en low, uA (`startup`) | | 0.015 | 0.17 | 0.49 | core extracted | |
+| Power while converting at code 12, uW (`ramp`) | 500 at tt | 467.0 | 321.6 | 636.5 | core extracted | met at tt |
+| Buffer closed-loop gain (`ramp`) | | 0.904 | 0.906 | 0.898 | core extracted | |
+| Capacitor at the core's input, pF (`noise`) | | 2.32 | 2.49 | 2.16 | core extracted | |
+| Model gain against the transistors | 2% | | | | | not built |
 
-| Figure | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| Conversion errors on the 11-step ramp (`ramp`) | 0 | 0 | 0 | 0 | met |
-| Gain after trim, ps/mV (`trim`) | 38.8 to 41.2 | 40.30 (code 9) | 39.62 (code 23) | 39.82 (code 1) | met |
-| Linearity after trim, % of span (`trim`) | 1.0 (stretch 0.3) | 0.016 | 0.029 | 0.018 | met, stretch met |
-| Gain at the default code 12, ps/mV (`trim`) | 34 to 46 (stretch) | 36.97 | 51.32 | 27.66 | stretch missed |
-| Input-referred noise, uV rms, estimate (`noise`) | 300 | 320.6 | 323.0 | 335.0 | missed |
-| Offset sigma, 30 fixed seeds, mV (`offset`) | 8 | 10.67 | | | missed |
-| Differential loop phase margin, deg, sampler closed and open (`stability`) | 55 | 83.0, 64.6 | 83.5, 65.9 | 84.7, 64.6 | met |
-| Common-mode loop phase margin, deg, sampler closed and open (`stability`) | 55 | 96.2, 66.0 | 107.8, 74.9 | 96.2, 63.1 | met |
-| Reference after start-up over a forced start, 1 us ramp, 100 us ramp, en (`startup`) | 0.98 to 1.02 | 1.000 each | 1.000 each | 1.000 each | met |
-| Power while converting, uW (`ramp`) | 500 at tt | 373.7 | 264.2 | 492.4 | met |
-| Buffer closed-loop gain (`ramp`) | | 0.886 | 0.887 | 0.877 | |
-| Front-end noise bandwidth, MHz (`noise`) | | 5.6 | 4.5 | 7.0 | |
-| Bias supply current with en low, uA (`startup`) | | 0.00007 | 0.00004 | 0.001 | |
-| Model gain against the transistors | 2% | | | | not built |
+The noise estimate is the root sum of four terms, each referred to the input through the buffer gain: the buffer and fbnet sampled with kT/C (142 uV at tt), the two detectors at their trip (45 uV), each sink's own current noise integrated over its ramp (128 uV), and the current common to both sinks integrated between the two trips at +250 mV (109 uV). The last two include the flicker noise of the sinks, their reference and the trim DAC from 1 kHz.
+
+The power at tt rose with the bias's warm-up fix, which added a 13 uA line driver and a dump that carries the trim bits that are off: 406 uW in an earlier ramp run on the schematic before it, 453 uW with it (core extracted, DAC units 4 um wide), and 467 uW once the DAC units were widened to 4.35 um to centre the trim range. ff is not judged for power; it reaches 637 uW there.
+
+Two planted faults are [[fault]] entries, each a patch in tests/faults that a test applies to a copy: `sign_from_wrong_grant` takes the sign from the wrong side's grant in the arbiter and is caught by the `function` row, and `capacitor_unit_on_wrong_side` wires one capacitor unit of capp to capn in layout/vtc_core.tcl and is caught by LVS. Both were caught in the CI run above.
 
 ![Time difference against the input at tt](doc/ramp_transfer.png)
 
 ![One conversion at +250 mV at tt](doc/ramp_waveforms.png)
 
-Both plots come from the `ramp` bench at tt in the run above, drawn by doc/plot_ramp.py from its waveform file.
+Both plots come from the `ramp` bench at tt in the CI run of commit c8fda46 (core extracted), drawn by doc/plot_ramp.py from its waveform file.
 
-The noise estimate is the root sum of four terms, each referred to the input through the buffer gain: the buffer and fbnet sampled with kT/C, the two detectors at their trip, each sink's own current noise integrated over its ramp, and the current common to both sinks integrated between the two trips at +250 mV. The last two include the flicker noise of the sinks and their reference from 1 kHz.
-
-Rows not met yet stand in [signoff/pending](signoff/pending) with their best figure and reason. The model and the planted faults are not built yet.
+Rows not met and parts not built yet stand in [signoff/pending](signoff/pending) with their best figure and reason: the model, its agreement row and make model, the planted fault that moves a model figure, the datasheet, the untrimmed gain spread (a stretch row), the track error and the reference's supply sensitivity. The crossings of the specification's ranges, the sample after a full-scale jump and the runs for each design-review fault are recorded in doc/design_review.rst with the commands that made them.
 
 ## Layout
 
@@ -72,7 +78,10 @@ The enable inverter sits at the outer end of the positive logic row. Its output 
 | LVS against build/xschem/vtc_core.spice | 117 devices and 10 ports match |
 | Wiring capacitance to ground of capp and capn (`make layout`) | 82.13 fF and 82.16 fF |
 
-The DRC and LVS rows come from `signoff run signoff/vtc_core.toml --only drc,lvs,pex` after `make layout`.
+| Linearity of the core alone, extracted, over the capacitor voltages of plus and minus 250 mV at the macro input (`core`) | 0.041% at tt, 0.074% at ff, at most 1% |
+| Planted layout fault (one capacitor unit wired to the other side) | caught by LVS |
+
+The rows come from the CI run of commit c8fda46, `make layout` and then `signoff run signoff/vtc_core.toml`, which ended SIGNOFF PASS.
 
 ![vtc_core layout](doc/vtc_core_layout.png)
 
@@ -90,6 +99,7 @@ You need these on the machine:
 | tclsh 8.6 | The pulse measurement, the trim procedure and their tests |
 | make | The flow |
 | The sky130A PDK under $PDK_ROOT | Devices, models and standard cells |
+| Python 3 with matplotlib, and a Python with the klayout module | doc/plot_ramp.py and doc/plot_layout.py, which draw the README's pictures; the tests do not use them |
 
 signoff runs ngspice with `set ngbehavior=hsa`, which the kit's models need. A bench deck run by hand without it gave a sink ramp near 10% steeper at tt, so put that line in a `.spiceinit` beside such a deck. The benches run at `reltol=1e-4` with gear integration. In the ramp at tt (schematic, 2 us runs made by hand with hsa), the capacitor slope agreed within 0.01% at 1e-4, 1e-5 and 1e-6, and an absolute detector crossing within 9 ps.
 
@@ -104,13 +114,13 @@ make sim CORNER=tt
 
 `make sim` prints the time difference of each of the eleven samples from -250 to +250 mV, the sign level at the start of tracking, the conversion error count, the power and the buffer's closed-loop gain.
 
-To run the tests (the Tcl tests of the measurement code, then `signoff run` on signoff/poisevtc.toml), use:
+To run the tests (the netlists, `make layout`, the Tcl tests of the measurement code, then `signoff run` on signoff/poisevtc.toml and signoff/vtc_core.toml), use:
 
 ```
 make test
 ```
 
-CI runs the same command from `.ci/run`, after printing signoff/pending. A whole CI run in a clean clone took 778 s on 8 cores (90 CPU minutes), with the last line SIGNOFF OPEN, so expect near 50 minutes on 2 cores.
+CI runs the same command from `.ci/run`, after printing signoff/pending. A whole CI run of commit c8fda46 in a clean clone with an empty HOME took 2349 s on 8 cores, with SIGNOFF OPEN for poisevtc (only the model row open) and SIGNOFF PASS for vtc_core. That is over the 30 minutes the specification aims at: the trim search at ss (six codes and a ramp, near 20 minutes) and the startup bench with its en toggle (near 10 minutes a corner) set the length, and a machine with fewer cores takes longer.
 
 ## Make targets
 
@@ -133,9 +143,9 @@ tcl/trim.tcl is the tester procedure. At each code it runs five conversions, dis
 |---|---|
 | xschem | Leaf schematics and symbols: bias, ota, cmfb, fbnet, sampler, vtc_core, arbiter, clockgen |
 | spice | The top level, poisevtc.spice, which instantiates the leaves and carries the estimated wire loads |
-| benches | ngspice testbenches and their Tcl post scripts |
+| benches | ngspice testbenches and their Tcl post scripts, and crossings.toml, which adds the crossings of the ranges for runs outside CI |
 | tcl | Pulse-pair measurement and the trim procedure |
-| tests | Tests of the Tcl code, with their inputs in tests/cases |
+| tests | Tests of the Tcl code, with their inputs in tests/cases, and the planted-fault patches in tests/faults |
 | signoff | The sign-off configuration, the locked limits and the pending list |
 | layout | vtc_core.tcl, the Magic script that draws vtc_core, and check.tcl, which `make layout` runs on it |
-| doc | The design review table, the record of failed design attempts and the layout picture of vtc_core |
+| doc | The design review table with the runs made outside CI, the record of failed design attempts, the ramp and layout pictures and the scripts that draw them |
