@@ -157,8 +157,10 @@ tt (``startup`` bench). The bias itself was slow. Its start-up pulled the
 mirror gate line to 0.27 V, the reference rose to 5.6 times its value, and it
 then relaxed with a time constant near 1 us, because that one gate line held
 the core's mirror and all 80 DAC and output units, near 14 pF, driven by a
-2.2 uA branch. Four attempts followed, each on a bias-only deck that steps en
-and the trim code.
+2.2 uA branch. Four attempts followed, each on the schematic with a bias-only
+deck that steps en and the trim code. Those decks were scratch runs, not kept;
+benches/warmup.sp is their successor. The noise figures below come from the
+``noise`` bench with ``--schematic`` at tt.
 
 1. A weaker start-up device (0.42/8) cut the overshoot to 1.85 times, but
    the 1 us tail stayed, and the reference took 9 us to come within 0.1%.
