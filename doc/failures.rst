@@ -193,3 +193,17 @@ conversion is within 0.08% of the settled time difference at tt, ss and ff
 (``startup`` bench, schematic). The dump carries the off bits' current, near
 10 uA at code 12, and the line near 13 uA, so the bias takes 107 uW at tt
 against 62 uW before.
+
+Resistor ends swapped in the bias redraw
+----------------------------------------
+
+The first wired drawing of the bias reversed the two ends of every resistor in
+the PTAT and vcm_ref chains (``XR1 nr r1`` where the deck has ``XR1 r1 nr``).
+The kit resistor symbols list pin M before pin P, so the first node of each
+line is the end at pin M, and the drawing had been made with P taken as the
+first node. The chains are now drawn with P and M read from the netlist in the
+symbol's order, and the netlist that ``make netlist`` writes is the same as
+before, line for line. You can compare it with a copy of the earlier netlist
+(``before/bias.spice``) like this::
+
+    diff <(sort before/bias.spice) <(sort build/xschem/bias.spice)
