@@ -12,7 +12,7 @@ SIM = signoff sim $(CONFIG)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RUNS = build/signoff/poisevtc.sim
 
-.PHONY: all netlist sim mc trim model layout test test-tcl signoff clean
+.PHONY: all netlist topcheck sim mc trim model layout test test-tcl signoff clean
 
 all: netlist
 
@@ -23,6 +23,13 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem --netlist_filename $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "error: $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+# The top level netlists its leaves too
+build/xschem/poisevtc.spice: $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%.sym)
+
+# Check the drawn top level against the simulated deck
+topcheck: build/xschem/poisevtc.spice
+	tclsh tcl/topcheck.tcl spice/poisevtc.spice build/xschem/poisevtc.spice
 
 # Run the stepped ramp and show each sample
 sim: netlist
@@ -58,7 +65,7 @@ signoff: netlist layout
 	signoff run signoff/vtc_core.toml || status=1; \
 	exit $$status
 
-test: netlist layout test-tcl signoff
+test: netlist topcheck layout test-tcl signoff
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl pulses.tcl]
 source [file join $here .. tcl trim.tcl]
+source [file join $here .. tcl topcheck.tcl]
 set cases [file join $here cases]
 
 set passed 0
@@ -164,6 +165,25 @@ check trim_gain_from_pair {
     near [trim::gain [list [dict create input_mv 200.0 dt 8e-9] [dict create input_mv -200.0 dt -8e-9]]] 40.0 1e-9 "gain"
     fails_with "*missing pulse*" { trim::gain [list [dict create input_mv 200.0 dt ""] [dict create input_mv -200.0 dt -8e-9]] }
     fails_with "*wrong sign*" { trim::gain [list [dict create input_mv 200.0 dt -8e-9] [dict create input_mv -200.0 dt 8e-9]] }
+}
+
+# Drawn top level against the deck
+set deck [file join $here .. spice poisevtc.spice]
+set drawn [file join $here .. build xschem poisevtc.spice]
+check topcheck_real_pair {
+    topcheck::compare $deck $drawn
+}
+check topcheck_swapped_ports {
+    fails_with "*port 1 is vinp*but vinn*" { topcheck::compare $deck $cases/top_swapped_ports.spice }
+}
+check topcheck_missing_instance {
+    fails_with "*instance xcmfb*missing*" { topcheck::compare $deck $cases/top_missing_instance.spice }
+}
+check topcheck_absent_file {
+    fails_with "*cannot read*" { topcheck::compare $deck $cases/absent.spice }
+}
+check topcheck_no_subckt {
+    fails_with "*has no .subckt poisevtc*" { topcheck::compare $cases/known_pair.txt $deck }
 }
 
 puts "missed (listed): [llength $missed]"

@@ -114,7 +114,7 @@ make sim CORNER=tt
 
 `make sim` prints the time difference of each of the eleven samples from -250 to +250 mV, the sign level at the start of tracking, the conversion error count, the power and the buffer's closed-loop gain.
 
-To run the tests (the netlists, `make layout`, the Tcl tests of the measurement code, then `signoff run` on signoff/poisevtc.toml and signoff/vtc_core.toml), use:
+To run the tests (the netlists, the top-level check, `make layout`, the Tcl tests of the measurement code, then `signoff run` on signoff/poisevtc.toml and signoff/vtc_core.toml), use:
 
 ```
 make test
@@ -129,7 +129,8 @@ CI runs the same command from `.ci/run`, after printing signoff/pending. A whole
 | `make sim CORNER=tt` | The whole macro on the stepped ramp, one time difference a sample |
 | `make trim CORNER=ss` | The production trim procedure at that corner, then an 11-step ramp at the chosen code |
 | `make mc` | The offset bench with its 30 fixed-seed mismatch samples at tt |
-| `make test` | Netlists, Tcl tests and `signoff run` |
+| `make test` | Netlists, top-level check, Tcl tests and `signoff run` |
+| `make topcheck` | Netlists xschem/poisevtc.sch and fails at the first port, instance, node or value that differs from spice/poisevtc.spice |
 | `make layout` | Draws vtc_core in Magic, checks it with Magic's full rules, extracts it and prints the capacitance to ground of capp and capn |
 | `make model` | Not built yet. It stops with a message |
 
@@ -141,10 +142,10 @@ tcl/trim.tcl is the tester procedure. At each code it runs five conversions, dis
 
 | Folder | Contents |
 |---|---|
-| xschem | Leaf schematics and symbols: bias, ota, cmfb, fbnet, sampler, vtc_core, arbiter, clockgen |
-| spice | The top level, poisevtc.spice, which instantiates the leaves and carries the estimated wire loads |
+| xschem | Leaf schematics and symbols (bias, ota, cmfb, fbnet, sampler, vtc_core, arbiter, clockgen), and the top-level symbol and schematic, poisevtc, for placing the macro |
+| spice | The simulated top level, poisevtc.spice, which instantiates the leaves and carries the estimated wire loads. xschem/poisevtc.sch must match it, which `make topcheck` checks |
 | benches | ngspice testbenches and their Tcl post scripts, and crossings.toml, which adds the crossings of the ranges for runs outside CI |
-| tcl | Pulse-pair measurement and the trim procedure |
+| tcl | Pulse-pair measurement, the trim procedure and the top-level check |
 | tests | Tests of the Tcl code, with their inputs in tests/cases, and the planted-fault patches in tests/faults |
 | signoff | The sign-off configuration, the locked limits and the pending list |
 | layout | vtc_core.tcl, the Magic script that draws vtc_core, and check.tcl, which `make layout` runs on it |
