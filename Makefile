@@ -11,8 +11,11 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 SIM = signoff sim $(CONFIG)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RUNS = build/signoff/poisevtc.sim
+VERILATOR := verilator --binary --timing -Wall -j 2
+MODEL_STIMULUS := tests/cases/model_stimulus.txt
+MODEL_GARBLED := tests/cases/model_stimulus_garbled.txt
 
-.PHONY: all netlist topcheck sim mc trim model layout test test-tcl signoff clean
+.PHONY: all netlist topcheck sim mc trim model model-test layout test test-tcl signoff clean
 
 all: netlist
 
@@ -48,6 +51,36 @@ trim: netlist
 model:
 	@echo "make model: the behavioural model is not built yet (listed in signoff/pending)"; exit 1
 
+# Build the model testbench and the runner that the fit drives, with the tt example
+build/model/tb/poisevtc_tb: model/poisevtc.sv model/poisevtc_tb.sv
+	@mkdir -p build/model
+	$(VERILATOR) --Mdir build/model/tb --top-module poisevtc_tb -o poisevtc_tb $^ > build/model/tb.log 2>&1 \
+		|| { cat build/model/tb.log; exit 1; }
+
+build/model/tt/poisevtc_params.svh: model/poisevtc_params_tt.svh
+	@mkdir -p build/model/tt
+	cp $< $@
+
+build/model/run/poisevtc_run: model/poisevtc.sv model/poisevtc_run.sv build/model/tt/poisevtc_params.svh
+	$(VERILATOR) +incdir+build/model/tt --Mdir build/model/run --top-module poisevtc_run -o poisevtc_run \
+		model/poisevtc.sv model/poisevtc_run.sv > build/model/run.log 2>&1 || { cat build/model/run.log; exit 1; }
+
+# Run the model testbench, then the runner on a short stimulus and on a garbled one
+model-test: build/model/tb/poisevtc_tb build/model/run/poisevtc_run
+	build/model/tb/poisevtc_tb
+	build/model/run/poisevtc_run +stimulus=$(MODEL_STIMULUS) > build/model/stimulus.log 2>&1 \
+		|| { cat build/model/stimulus.log; echo "error: the model runner failed on $(MODEL_STIMULUS)"; exit 1; }
+	@cat build/model/stimulus.log
+	@count=$$(grep -cvE '^[[:space:]]*(#|$$)' $(MODEL_STIMULUS)); \
+	lines=$$(grep -c '^conversion [0-9]* code ' build/model/stimulus.log); \
+	grep -qx "conversions = $$count" build/model/stimulus.log && [ "$$lines" -eq "$$count" ] \
+		|| { echo "error: the runner printed $$lines of $$count conversions"; exit 1; }
+	@if build/model/run/poisevtc_run +stimulus=$(MODEL_GARBLED) > build/model/garbled.log 2>&1; then \
+		echo "error: the model runner accepted $(MODEL_GARBLED)"; exit 1; fi
+	@grep -q 'line 3 is not' build/model/garbled.log \
+		|| { cat build/model/garbled.log; echo "error: the model runner failed on $(MODEL_GARBLED) for another reason"; exit 1; }
+	@echo "model-test: the runner refused $(MODEL_GARBLED) at its line 3"
+
 # Draw vtc_core, check it with Magic's full rules and extract it
 layout:
 	@mkdir -p build/layout
@@ -65,7 +98,7 @@ signoff: netlist layout
 	signoff run signoff/vtc_core.toml || status=1; \
 	exit $$status
 
-test: netlist topcheck layout test-tcl signoff
+test: netlist topcheck layout test-tcl model-test signoff
 
 clean:
 	rm -rf build

@@ -97,6 +97,7 @@ You need these on the machine:
 | ngspice 45 | Every simulation |
 | xschem | Netlists of the leaf cells, from xschem/*.sch |
 | tclsh 8.6 | The pulse measurement, the trim procedure and their tests |
+| Verilator 5.046 (`verilator` on PATH, run with `--binary --timing`) | The behavioural model, its testbench and its runner |
 | make | The flow |
 | The sky130A PDK under $PDK_ROOT | Devices, models and standard cells |
 | Python 3 with matplotlib, and a Python with the klayout module | doc/plot_ramp.py and doc/plot_layout.py, which draw the README's pictures; the tests do not use them |
@@ -114,7 +115,7 @@ make sim CORNER=tt
 
 `make sim` prints the time difference of each of the eleven samples from -250 to +250 mV, the sign level at the start of tracking, the conversion error count, the power and the buffer's closed-loop gain.
 
-To run the tests (the netlists, the top-level check, `make layout`, the Tcl tests of the measurement code, then `signoff run` on signoff/poisevtc.toml and signoff/vtc_core.toml), use:
+To run the tests (the netlists, the top-level check, `make layout`, the Tcl tests of the measurement code, the model tests, then `signoff run` on signoff/poisevtc.toml and signoff/vtc_core.toml), use:
 
 ```
 make test
@@ -129,14 +130,38 @@ CI runs the same command from `.ci/run`, after printing signoff/pending. A whole
 | `make sim CORNER=tt` | The whole macro on the stepped ramp, one time difference a sample |
 | `make trim CORNER=ss` | The production trim procedure at that corner, then an 11-step ramp at the chosen code |
 | `make mc` | The offset bench with its 30 fixed-seed mismatch samples at tt |
-| `make test` | Netlists, top-level check, Tcl tests and `signoff run` |
+| `make test` | Netlists, top-level check, Tcl tests, model tests and `signoff run` |
 | `make topcheck` | Netlists xschem/poisevtc.sch and fails at the first port, instance, node or value that differs from spice/poisevtc.spice |
+| `make model-test` | Verilates and runs the model testbench, then the model runner on tests/cases/model_stimulus.txt with the tt example parameters, and checks that it refuses a garbled stimulus. Build products go to build/model |
 | `make layout` | Draws vtc_core in Magic, checks it with Magic's full rules, extracts it and prints the capacitance to ground of capp and capn |
 | `make model` | Not built yet. It stops with a message |
 
 ## Trim procedure
 
 tcl/trim.tcl is the tester procedure. At each code it runs five conversions, discards three while the gate line settles, and measures the gain from plus and minus 200 mV. It searches the five bits from the MSB, keeping a bit while the gain is still above 40 ps/mV, then compares the last code with its neighbour and keeps the one nearer 40 ps/mV. A missing pulse, a time difference of the wrong sign, or a gain outside 20 to 100 ps/mV stops it with an error and no code. tcl/pulses.tcl measures the pulse pair for the trim procedure and the ramp and offset benches.
+
+## Behavioural model
+
+model/poisevtc.sv is a real-number SystemVerilog model of the macro. Its ports are those of spice/poisevtc.spice in the same order, with vinp, vinn, vdd and vss as real inputs in volts. The parameters are in SI units and stand together at the top of the module. Their defaults are rough tt values, and the fit replaces them with values from the block runs of a corner.
+
+While trk is high, each capacitor settles with TAU_TRACK towards vcm plus or minus GAIN times half the differential input, where vcm is VCM_RATIO of the supply. The held level is clipped to the rails. When win rises, each side ramps down at (I_SINK[code] + G_SINK (v - v_trip)) / C until it reaches TRIP_RATIO of the supply, and its done follows DELAY later. A side that has not finished by the time win falls has no pulse, and its capacitor keeps the level its ramp has reached. outp and outn rise OUT_DELAY after their done and fall when trk rises, where the done latches of the macro drop them when win falls, TRK_CLOSE less WIN_FALL earlier. No measurement uses the falling edges. trk and win come from clk and en through the gating of clockgen, so en can also rise or fall within a window. The sink current approaches each new value with WARM_TAU after en rises or the trim code changes, and the internal signal valid is low for the first three conversions after either. Edges are scheduled with real delays on a 1 fs grid, so a time difference is rounded by at most 1 fs.
+
+model/poisevtc_tb.sv checks the model against its closed form with the default parameters, and stops with an error at the first miss. model/poisevtc_run.sv runs a list of conversions for the fit. It takes its parameter overrides from a file named poisevtc_params.svh, found through `+incdir` when it is verilated, with named overrides such as `.GAIN(0.93),` and no comma after the last one. model/poisevtc_params_tt.svh is the tt example.
+
+| Plusarg | Default | Meaning |
+|---|---|---|
+| `+stimulus=FILE` | none | One conversion a line, as the integers `<code> <input in uV>`. Blank lines and lines starting with # are skipped. Any other line stops the run with an error |
+| `+vdd_mv=N` | 1800 | Supply in mV |
+| `+high_ps=N` | 250000 | Time clk is high (tracking) in each period |
+| `+period_ps=N` | 500000 | Clock period |
+
+The runner drives clk high from time zero, as benches/harness.sp does, with en high throughout and the input common mode at 0.9 V. The input and code of conversion k are applied at k periods less a quarter period. After each window it prints one line such as
+
+```
+conversion 3 code 12 input_uv 200000 dt_ps 7951.4220 sign 1 valid 1
+```
+
+and at the end `conversions = N`. dt_ps is t(outp) minus t(outn), or `missing` when a pulse is missing. The example line is from the model with the tt example parameters, in `make model-test` on tests/cases/model_stimulus.txt.
 
 ## Files
 
@@ -145,8 +170,9 @@ tcl/trim.tcl is the tester procedure. At each code it runs five conversions, dis
 | xschem | Leaf schematics and symbols (bias, ota, cmfb, fbnet, sampler, vtc_core, arbiter, clockgen), and the top-level symbol and schematic, poisevtc, for placing the macro |
 | spice | The simulated top level, poisevtc.spice, which instantiates the leaves and carries the estimated wire loads. xschem/poisevtc.sch must match it, which `make topcheck` checks |
 | benches | ngspice testbenches and their Tcl post scripts, and crossings.toml, which adds the crossings of the ranges for runs outside CI |
-| tcl | Pulse-pair measurement, the trim procedure and the top-level check |
-| tests | Tests of the Tcl code, with their inputs in tests/cases, and the planted-fault patches in tests/faults |
+| tcl | Pulse-pair measurement, the trim procedure, the model fit and records, and the top-level check |
+| model | The behavioural model, its testbench, the runner for the fit and the tt example of its parameter file |
+| tests | Tests of the Tcl code and the model runner, with their inputs in tests/cases, and the planted-fault patches in tests/faults |
 | signoff | The sign-off configuration, the locked limits and the pending list |
 | layout | vtc_core.tcl, the Magic script that draws vtc_core, and check.tcl, which `make layout` runs on it |
 | doc | The design review table with the runs made outside CI, the record of failed design attempts, the ramp and layout pictures and the scripts that draw them |
