@@ -15,7 +15,7 @@ VERILATOR := verilator --binary --timing -Wall -j 2
 MODEL_STIMULUS := tests/cases/model_stimulus.txt
 MODEL_GARBLED := tests/cases/model_stimulus_garbled.txt
 
-.PHONY: all netlist topcheck sim mc trim model model-test layout test test-tcl signoff clean
+.PHONY: all netlist topcheck sim mc trim model model-test model-fits model-codes model-linearity layout test test-tcl signoff clean
 
 all: netlist
 
@@ -48,8 +48,24 @@ trim: netlist
 	$(SIM) trim --corner $(CORNER)
 	@grep -h -E '^(code|trim_code|gain|linearity|step)' $(RUNS).trim/spec/trim/$(CORNER)/command.log
 
-model:
-	@echo "make model: the behavioural model is not built yet (listed in signoff/pending)"; exit 1
+# Fit the model at one corner and compare its gain with the transistors
+model: netlist layout
+	$(SIM) model --corner $(CORNER)
+	@grep -h -E '^[a-z_0-9]+ = ' $(RUNS).model/spec/model/$(CORNER)/command.log
+
+# Fit the model at tt, ss and ff where no fit is kept yet
+model-fits: netlist layout
+	@for corner in tt ss ff; do \
+		[ -f build/model/$$corner/poisevtc_params.svh ] || $(SIM) model --corner $$corner || exit 1; \
+	done
+
+# Gain at every trim code, on the model
+model-codes: model-fits
+	tclsh tcl/model_records.tcl codes tt ss ff
+
+# 501-point sweep over plus and minus 250 mV at the model's trim code, on the model
+model-linearity: model-fits
+	tclsh tcl/model_records.tcl linearity tt ss ff
 
 # Build the model testbench and the runner that the fit drives, with the tt example
 build/model/tb/poisevtc_tb: model/poisevtc.sv model/poisevtc_tb.sv
@@ -57,12 +73,12 @@ build/model/tb/poisevtc_tb: model/poisevtc.sv model/poisevtc_tb.sv
 	$(VERILATOR) --Mdir build/model/tb --top-module poisevtc_tb -o poisevtc_tb $^ > build/model/tb.log 2>&1 \
 		|| { cat build/model/tb.log; exit 1; }
 
-build/model/tt/poisevtc_params.svh: model/poisevtc_params_tt.svh
-	@mkdir -p build/model/tt
+build/model/example/poisevtc_params.svh: model/poisevtc_params_tt.svh
+	@mkdir -p build/model/example
 	cp $< $@
 
-build/model/run/poisevtc_run: model/poisevtc.sv model/poisevtc_run.sv build/model/tt/poisevtc_params.svh
-	$(VERILATOR) +incdir+build/model/tt --Mdir build/model/run --top-module poisevtc_run -o poisevtc_run \
+build/model/run/poisevtc_run: model/poisevtc.sv model/poisevtc_run.sv build/model/example/poisevtc_params.svh
+	$(VERILATOR) +incdir+build/model/example --Mdir build/model/run --top-module poisevtc_run -o poisevtc_run \
 		model/poisevtc.sv model/poisevtc_run.sv > build/model/run.log 2>&1 || { cat build/model/run.log; exit 1; }
 
 # Run the model testbench, then the runner on a short stimulus and on a garbled one

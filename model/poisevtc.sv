@@ -17,7 +17,7 @@ module poisevtc #(
         1.34e-6 * 40, 1.34e-6 * 41, 1.34e-6 * 42, 1.34e-6 * 43, 1.34e-6 * 44, 1.34e-6 * 45, 1.34e-6 * 46, 1.34e-6 * 47,
         1.34e-6 * 48, 1.34e-6 * 49, 1.34e-6 * 50, 1.34e-6 * 51, 1.34e-6 * 52, 1.34e-6 * 53, 1.34e-6 * 54, 1.34e-6 * 55
     },
-    parameter real G_SINK = 5e-8,
+    parameter real LAMBDA_SINK = 0.2,
     parameter real WARM_TAU = 150e-9,
 
     // Detectors
@@ -132,19 +132,23 @@ module poisevtc #(
     // Seconds from a held level down to the trip
     function automatic real ramp_time(real level, real threshold, real sink, real capacitance);
         real drop;
+        real conductance;
         drop = level - threshold;
+        conductance = LAMBDA_SINK * sink;
         if (drop <= 0.0) return 0.0;
-        if (G_SINK == 0.0) return capacitance * drop / sink;
-        return capacitance / G_SINK * $ln(1.0 + G_SINK * drop / sink);
+        if (conductance == 0.0) return capacitance * drop / sink;
+        return capacitance / conductance * $ln(1.0 + conductance * drop / sink);
     endfunction
 
     // Level after ramping for some seconds from a held level
     function automatic real ramp_level(real level, real threshold, real sink, real capacitance, real seconds);
         real drop;
-        if (G_SINK == 0.0) begin
+        real conductance;
+        conductance = LAMBDA_SINK * sink;
+        if (conductance == 0.0) begin
             drop = level - threshold - sink * seconds / capacitance;
         end else begin
-            drop = (level - threshold + sink / G_SINK) * $exp(-G_SINK * seconds / capacitance) - sink / G_SINK;
+            drop = (level - threshold + sink / conductance) * $exp(-conductance * seconds / capacitance) - sink / conductance;
         end
         return clip(threshold + drop);
     endfunction

@@ -113,9 +113,11 @@ module poisevtc_run;
     // Print one conversion once tracking has started again
     task automatic report(int k);
         string dt_text;
+        string tp_text;
         dt_text = outp_at >= 0.0 && outn_at >= 0.0 ? $sformatf("%.4f", (outp_at - outn_at) * 1e3) : "missing";
-        $display("conversion %0d code %0d input_uv %0d dt_ps %s sign %0d valid %0d",
-                 k, codes[k], inputs_uv[k], dt_text, sign, dut.valid);
+        tp_text = outp_at >= 0.0 ? $sformatf("%.4f", (outp_at - (real'(k) * period_ps + high_ps) * 1ps) * 1e3) : "missing";
+        $display("conversion %0d code %0d input_uv %0d dt_ps %s tp_ps %s sign %0d valid %0d",
+                 k, codes[k], inputs_uv[k], dt_text, tp_text, sign, dut.valid);
     endtask
 
     always begin

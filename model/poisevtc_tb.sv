@@ -189,9 +189,11 @@ module poisevtc_tb;
 
     // Seconds to ramp a drop above the trip, as the model's closed form
     function automatic real ramp_seconds(real drop, real capacitance, real sink);
+        real conductance;
+        conductance = dut.LAMBDA_SINK * sink;
         if (drop <= 0.0) return 0.0;
-        if (dut.G_SINK == 0.0) return capacitance * drop / sink;
-        return capacitance / dut.G_SINK * $ln(1.0 + dut.G_SINK * drop / sink);
+        if (conductance == 0.0) return capacitance * drop / sink;
+        return capacitance / conductance * $ln(1.0 + conductance * drop / sink);
     endfunction
 
     // Time difference in ps for a settled conversion that starts from the trip levels

@@ -144,7 +144,7 @@ tcl/trim.tcl is the tester procedure. At each code it runs five conversions, dis
 
 model/poisevtc.sv is a real-number SystemVerilog model of the macro. Its ports are those of spice/poisevtc.spice in the same order, with vinp, vinn, vdd and vss as real inputs in volts. The parameters are in SI units and stand together at the top of the module. Their defaults are rough tt values, and the fit replaces them with values from the block runs of a corner.
 
-While trk is high, each capacitor settles with TAU_TRACK towards vcm plus or minus GAIN times half the differential input, where vcm is VCM_RATIO of the supply. The held level is clipped to the rails. When win rises, each side ramps down at (I_SINK[code] + G_SINK (v - v_trip)) / C until it reaches TRIP_RATIO of the supply, and its done follows DELAY later. A side that has not finished by the time win falls has no pulse, and its capacitor keeps the level its ramp has reached. outp and outn rise OUT_DELAY after their done and fall when trk rises, where the done latches of the macro drop them when win falls, TRK_CLOSE less WIN_FALL earlier. No measurement uses the falling edges. trk and win come from clk and en through the gating of clockgen, so en can also rise or fall within a window. The sink current approaches each new value with WARM_TAU after en rises or the trim code changes, and the internal signal valid is low for the first three conversions after either. Edges are scheduled with real delays on a 1 fs grid, so a time difference is rounded by at most 1 fs.
+While trk is high, each capacitor settles with TAU_TRACK towards vcm plus or minus GAIN times half the differential input, where vcm is VCM_RATIO of the supply. The held level is clipped to the rails. When win rises, each side ramps down at I_SINK[code] (1 + LAMBDA_SINK (v - v_trip)) / C until it reaches TRIP_RATIO of the supply, and its done follows DELAY later. A side that has not finished by the time win falls has no pulse, and its capacitor keeps the level its ramp has reached. outp and outn rise OUT_DELAY after their done and fall when trk rises, where the done latches of the macro drop them when win falls, TRK_CLOSE less WIN_FALL earlier. No measurement uses the falling edges. trk and win come from clk and en through the gating of clockgen, so en can also rise or fall within a window. The sink current approaches each new value with WARM_TAU after en rises or the trim code changes, and the internal signal valid is low for the first three conversions after either. Edges are scheduled with real delays on a 1 fs grid, so a time difference is rounded by at most 1 fs.
 
 model/poisevtc_tb.sv checks the model against its closed form with the default parameters, and stops with an error at the first miss. model/poisevtc_run.sv runs a list of conversions for the fit. It takes its parameter overrides from a file named poisevtc_params.svh, found through `+incdir` when it is verilated, with named overrides such as `.GAIN(0.93),` and no comma after the last one. model/poisevtc_params_tt.svh is the tt example.
 
@@ -158,10 +158,10 @@ model/poisevtc_tb.sv checks the model against its closed form with the default p
 The runner drives clk high from time zero, as benches/harness.sp does, with en high throughout and the input common mode at 0.9 V. The input and code of conversion k are applied at k periods less a quarter period. After each window it prints one line such as
 
 ```
-conversion 3 code 12 input_uv 200000 dt_ps 7951.4220 sign 1 valid 1
+conversion 3 code 12 input_uv 200000 dt_ps 7951.4220 tp_ps 19757.7820 sign 1 valid 1
 ```
 
-and at the end `conversions = N`. dt_ps is t(outp) minus t(outn), or `missing` when a pulse is missing. The example line is from the model with the tt example parameters, in `make model-test` on tests/cases/model_stimulus.txt.
+and at the end `conversions = N`. dt_ps is t(outp) minus t(outn), and tp_ps is t(outp) less the fall of clk that starts the conversion, each `missing` when its pulse is missing. The example line is from the model with the tt example parameters, in `make model-test` on tests/cases/model_stimulus.txt.
 
 ## Files
 
