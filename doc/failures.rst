@@ -207,3 +207,24 @@ before, line for line. You can compare it with a copy of the earlier netlist
 (``before/bias.spice``) like this::
 
     diff <(sort before/bias.spice) <(sort build/xschem/bias.spice)
+
+Model settling from the buffer's dc gain
+----------------------------------------
+
+The first fit took A as the buffer's differential output before tracking and
+fitted the settling of the sample towards it. At tt the sample was 0.9067 of
+the input against 0.9044 for the buffer, so no settling fits. The capacitors
+pull the buffer's common mode down when the sampler closes, and the
+differential gain recovers with it. The fit now reads the capacitor
+differential 50 ns before the hold and at the hold, and fits A and its time
+constant to those two points (0.9117 and 47.8 ns at tt).
+
+Sink output conductance in amperes per volt
+-------------------------------------------
+
+With one output conductance in A/V for every code, referred to each code's own
+trip level, the sink units found at codes 6 and 25 differed by 2.8% at tt, so
+the model would have missed the transistors by near 1.4% at either end of the
+trim range. The sink's rise with level is now relative (per volt, 0.21 at tt),
+and every code's current is referred to one trip level a side, as in the
+model. The units now agree within 0.26% at tt, 0.29% at ss and 0.34% at ff.

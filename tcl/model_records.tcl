@@ -24,6 +24,36 @@ proc records::runner {corner} {
     return [list [fit::build $folder] $folder [dict get $conditions vdd]]
 }
 
+# Average relative error of one side's conversion time against its own line, in %
+proc records::relative {inputs times} {
+    lassign [pulses::fit $inputs $times] slope intercept
+    set sum 0.0
+    foreach x $inputs t $times {
+        set line [expr {$slope * $x + $intercept}]
+        if {$line <= 0} {
+            error "records: the fitted conversion time is not positive at $x mV"
+        }
+        set sum [expr {$sum + abs($t - $line) / $line}]
+    }
+    return [expr {100.0 * $sum / [llength $inputs]}]
+}
+
+# The same error from a transistor ramp's waveform, after its discarded conversions
+proc records::ramp_file {path discarded vdd} {
+    set wave [pulses::read $path]
+    set windows [lrange [pulses::pairs $wave -track v(xdut.trk) -vinp v(vinp_src) -vinn v(vinn_src) -vdd $vdd] $discarded end]
+    set inputs {}
+    set times {}
+    foreach window $windows {
+        if {[dict get $window outp] eq ""} {
+            error "records: missing pulse at [dict get $window input_mv] mV in $path"
+        }
+        lappend inputs [dict get $window input_mv]
+        lappend times [expr {1e12 * ([dict get $window outp] - [dict get $window start])}]
+    }
+    puts [format "%s: %d conversions, average relative error of the p side's time %.5f %%" $path [llength $inputs] [relative $inputs $times]]
+}
+
 # Gain against every code at each corner
 proc records::codes {corners} {
     variable root
@@ -80,26 +110,23 @@ proc records::linearity {corners} {
             puts $channel [format "%s %.1f %.4f %.5f" $corner $x $y [expr {$y - $slope * $x - $intercept}]]
         }
 
-        # Average relative error of one side's conversion time against its own line
-        lassign [pulses::fit $inputs $times] side_slope side_intercept
-        set sum 0.0
-        foreach x $inputs t $times {
-            set line [expr {$side_slope * $x + $side_intercept}]
-            set sum [expr {$sum + abs($t - $line) / $line}]
-        }
         puts [format "%s: code %d, gain %.3f ps/mV, linearity %.4f %% of span, average relative error of the p side's time %.5f %%" \
-            $corner $code $slope [pulses::linearity $inputs $dts] [expr {100.0 * $sum / [llength $inputs]}]]
+            $corner $code $slope [pulses::linearity $inputs $dts] [relative $inputs $times]]
     }
     close $channel
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set what [lindex $argv 0]
-    if {$what ni {codes linearity} || [llength $argv] < 2} {
-        puts stderr "usage: tclsh tcl/model_records.tcl codes|linearity CORNER..."
+    if {$what eq "ramp" && [llength $argv] == 4} {
+        set script [list records::ramp_file {*}[lrange $argv 1 end]]
+    } elseif {$what in {codes linearity} && [llength $argv] >= 2} {
+        set script [list records::$what [lrange $argv 1 end]]
+    } else {
+        puts stderr "usage: tclsh tcl/model_records.tcl codes|linearity CORNER... or ramp WAVEFORM DISCARDED VDD"
         exit 2
     }
-    if {[catch {records::$what [lrange $argv 1 end]} message]} {
+    if {[catch $script message]} {
         puts stderr $message
         exit 1
     }

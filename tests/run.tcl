@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl pulses.tcl]
 source [file join $here .. tcl trim.tcl]
+source [file join $here .. tcl model_records.tcl]
 source [file join $here .. tcl topcheck.tcl]
 set cases [file join $here cases]
 
@@ -184,6 +185,34 @@ check topcheck_absent_file {
 }
 check topcheck_no_subckt {
     fails_with "*has no .subckt poisevtc*" { topcheck::compare $cases/known_pair.txt $deck }
+}
+
+# Model fit and records
+check fit_figures_parsed {
+    set figures [fit::figures "buffer_gain = 0.9044\nnoise line = here\nlabel = text\n  trip_p_v = 8.1e-1"]
+    near [dict get $figures buffer_gain] 0.9044 1e-12 "buffer_gain"
+    near [dict get $figures trip_p_v] 0.81 1e-12 "trip_p_v"
+    if {[dict exists $figures label]} { error "a text value was taken as a figure" }
+}
+check fit_missing_figure {
+    fails_with "*core run printed no ramp_c6_p_3*" { fit::need [dict create ramp_c6_p_4 1e-8] ramp_c6_p_3 core }
+}
+check fit_current_known_answer {
+    near [fit::current 2e-12 0.0 0.5 0.2 [expr {2e-12 * 0.3 / 50e-6}]] 50e-6 1e-15 "current without lambda"
+    set high [fit::ramp 2e-12 40e-6 0.2 0.5]
+    set low [fit::ramp 2e-12 40e-6 0.2 0.15]
+    near [fit::current 2e-12 0.2 0.5 0.15 [expr {$high - $low}]] 40e-6 1e-13 "current with lambda"
+    near [fit::current 2e-12 0.2 0.15 0.5 [expr {$low - $high}]] 40e-6 1e-13 "current, levels swapped"
+}
+check records_relative_error {
+    near [records::relative {-10 0 10} {90 100 110}] 0.0 1e-12 "error on a line"
+    set third [expr {1.0 / 3.0}]
+    set expected [expr {100.0 / 3.0 * ($third / (90 + $third) + 2 * $third / (100 + $third) + $third / (110 + $third))}]
+    near [records::relative {-10 0 10} {90 101 110}] $expected 1e-9 "error off a line"
+    fails_with "*not positive*" { records::relative {-10 0 10} {-110 -100 -90} }
+}
+check records_truncated_ramp {
+    fails_with "*truncated*" { records::ramp_file $cases/truncated.txt 0 1.8 }
 }
 
 puts "missed (listed): [llength $missed]"
