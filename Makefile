@@ -11,11 +11,15 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 SIM = signoff sim $(CONFIG)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 RUNS = build/signoff/poisevtc.sim
+RECORDS := benches/records.toml
+RECORD_RUNS := build/records
+JOBS ?= 4
+COMMIT = $(shell git describe --always --dirty --abbrev=7)
 VERILATOR := verilator --binary --timing -Wall -j 2
 MODEL_STIMULUS := tests/cases/model_stimulus.txt
 MODEL_GARBLED := tests/cases/model_stimulus_garbled.txt
 
-.PHONY: all netlist topcheck sim mc trim model model-test model-fits model-codes model-linearity layout test test-tcl signoff clean
+.PHONY: all netlist topcheck sim mc trim model model-test model-fits model-codes model-linearity layout test test-tcl signoff clean drift sensitivity codes conversion
 
 all: netlist
 
@@ -96,6 +100,43 @@ model-test: build/model/tb/poisevtc_tb build/model/run/poisevtc_run
 	@grep -q 'line 3 is not' build/model/garbled.log \
 		|| { cat build/model/garbled.log; echo "error: the model runner failed on $(MODEL_GARBLED) for another reason"; exit 1; }
 	@echo "model-test: the runner refused $(MODEL_GARBLED) at its line 3"
+
+# Trim each process at 27 C, then measure the gain at its code from -40 to 85 C
+drift: netlist layout
+	@echo "drift: production trim at 27 C at tt, ss and ff"
+	signoff sim $(RECORDS) trim --corner tt,ss,ff --at temp=27 -j $(JOBS) --out $(RECORD_RUNS)/trim
+	@echo "drift: reference current of the bias"
+	signoff sim $(CONFIG) biasdc --corner tt,ss,ff --at temp=-40,27,85 -j $(JOBS) --out $(RECORD_RUNS)/biasdc
+	@set -e; for process in tt ss ff; do \
+		code=$$(tclsh benches/records.tcl code $(RECORD_RUNS)/trim $$process); \
+		echo "drift: gain at $$process, code $$code"; \
+		echo "signoff sim $(RECORDS) gain --corner $$process --at code=$$code --at temp=-40,27,85 -j $(JOBS) --out $(RECORD_RUNS)/gain_$$process"; \
+		signoff sim $(RECORDS) gain --corner $$process --at code=$$code --at temp=-40,27,85 -j $(JOBS) --out $(RECORD_RUNS)/gain_$$process; \
+	done
+	tclsh benches/records.tcl drift $(RECORD_RUNS) build/drift.txt $(COMMIT)
+	python3 doc/plot_drift.py build/drift.txt doc/gain_drift.png
+
+# Move one condition at a time at tt and code 12
+sensitivity: netlist layout
+	signoff sim $(RECORDS) gain --corner tt --at rsource=0,100,1000 -j $(JOBS) --out $(RECORD_RUNS)/rsource
+	signoff sim $(RECORDS) gain --corner tt --at vcm_in=0.8,0.9,1.0 -j $(JOBS) --out $(RECORD_RUNS)/vcm_in
+	signoff sim $(RECORDS) gain --corner tt --at track_time=240n,250n,260n -j $(JOBS) --out $(RECORD_RUNS)/track_time
+	signoff sim $(RECORDS) gain --corner tt --at vdd=1.62,1.8,1.98 -j $(JOBS) --out $(RECORD_RUNS)/vdd
+	tclsh benches/records.tcl sensitivity $(RECORD_RUNS)
+
+# Measure the gain at a few trim codes at tt
+codes: netlist layout
+	signoff sim $(RECORDS) gain --corner tt --at code=0,8,16,24,31 -j $(JOBS) --out $(RECORD_RUNS)/code
+	tclsh benches/records.tcl codes $(RECORD_RUNS)
+
+# Run one conversion at +100 mV and draw it
+conversion: netlist layout
+	signoff sim $(RECORDS) conversion --corner tt -j 1 --out $(RECORD_RUNS)/conversion
+	@cat $(RECORD_RUNS)/conversion/spec/conversion/tt/post.log
+	python3 doc/plot_conversion.py $(RECORD_RUNS)/conversion/spec/conversion/tt/conversion.txt doc/conversion.png $(COMMIT)
+
+model:
+	@echo "make model: the behavioural model is not built yet (listed in signoff/pending)"; exit 1
 
 # Draw vtc_core, check it with Magic's full rules and extract it
 layout:

@@ -18,7 +18,9 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
 * clock, 2 MHz, through a kit inverter; high tracks, low converts
-vclock clock_src 0 pulse(0 {vdd} 250n 1n 1n 249n 500n)
+* track_time moves the rising edge of clk, so the sampling instant stays at 250 ns
+.param track_time=250n
+vclock clock_src 0 pulse(0 {vdd} 250n 1n 1n {499n-track_time} 500n)
 xclock clock_src 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
 
 * macro

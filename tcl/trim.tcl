@@ -9,6 +9,8 @@ namespace eval trim {
     variable default_code 12
     variable settling {0 0 0}
     variable period 500e-9
+    variable common_mode 0.9
+    variable params [dict create]
 }
 
 # Gain in ps/mV from the measured conversions, refusing a bad measurement
@@ -84,10 +86,11 @@ proc trim::search {measure} {
 # Input waveform for one side, one step a conversion
 proc trim::pwl {steps sign} {
     variable period
-    set points [list 0 [expr {0.9 + $sign * [lindex $steps 0] / 2000.0}]]
+    variable common_mode
+    set points [list 0 [expr {$common_mode + $sign * [lindex $steps 0] / 2000.0}]]
     for {set k 1} {$k < [llength $steps]} {incr k} {
-        set before [expr {0.9 + $sign * [lindex $steps [expr {$k - 1}]] / 2000.0}]
-        set after [expr {0.9 + $sign * [lindex $steps $k] / 2000.0}]
+        set before [expr {$common_mode + $sign * [lindex $steps [expr {$k - 1}]] / 2000.0}]
+        set after [expr {$common_mode + $sign * [lindex $steps $k] / 2000.0}]
         set at [expr {$k * $period - $period / 4.0}]
         lappend points [expr {$at - 0.5e-9}] $before [expr {$at + 0.5e-9}] $after
     }
@@ -97,6 +100,7 @@ proc trim::pwl {steps sign} {
 # Simulate the macro at one code over a list of steps
 proc trim::simulate {name code steps} {
     variable period
+    variable params
     global env
     set root [pwd]
     set folder $env(SIGNOFF_DIR)
@@ -109,6 +113,11 @@ proc trim::simulate {name code steps} {
     puts $channel ".include $env(SIGNOFF_NETLIST)"
     puts $channel ".include [file join $root spice poisevtc.spice]"
     puts $channel ".include [file join $root benches harness.sp]"
+
+    # Write the run's own parameters after the harness, because the last .param wins
+    dict for {key value} $params {
+        puts $channel ".param $key=$value"
+    }
     puts $channel ".param trim_code=$code"
     puts $channel "vinp vinp_src 0 pwl([pwl $steps 1])"
     puts $channel "vinn vinn_src 0 pwl([pwl $steps -1])"

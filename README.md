@@ -135,10 +135,16 @@ CI runs the same command from `.ci/run`, after printing signoff/pending. A whole
 | `make model-test` | Verilates and runs the model testbench, then the model runner on tests/cases/model_stimulus.txt with the tt example parameters, and checks that it refuses a garbled stimulus. Build products go to build/model |
 | `make layout` | Draws vtc_core in Magic, checks it with Magic's full rules, extracts it and prints the capacitance to ground of capp and capn |
 | `make model` | Not built yet. It stops with a message |
+| `make drift` | The production trim at 27 C at tt, ss and ff, then the gain at each chosen code at -40, 27 and 85 C and the reference current at code 12, printed as tables and drawn in doc/gain_drift.png |
+| `make sensitivity` | The gain and offset at tt and code 12 with the source resistance, input common mode, track time or supply moved, one table each |
+| `make codes` | The gain at codes 0, 8, 16, 24 and 31 at tt |
+| `make conversion` | One conversion at +100 mV at tt with its timing, drawn in doc/conversion.png |
+
+The last four run outside CI through benches/records.toml, with vtc_core extracted, and keep their runs in build/records. Each runs at most `JOBS` simulations at once (4 unless you set it).
 
 ## Trim procedure
 
-tcl/trim.tcl is the tester procedure. At each code it runs five conversions, discards three while the gate line settles, and measures the gain from plus and minus 200 mV. It searches the five bits from the MSB, keeping a bit while the gain is still above 40 ps/mV, then compares the last code with its neighbour and keeps the one nearer 40 ps/mV. A missing pulse, a time difference of the wrong sign, or a gain outside 20 to 100 ps/mV stops it with an error and no code. tcl/pulses.tcl measures the pulse pair for the trim procedure and the ramp and offset benches.
+tcl/trim.tcl is the tester procedure. At each code it runs five conversions, discards three while the gate line settles, and measures the gain from plus and minus 200 mV. It searches the five bits from the MSB, keeping a bit while the gain is still above 40 ps/mV, then compares the last code with its neighbour and keeps the one nearer 40 ps/mV. A missing pulse, a time difference of the wrong sign, or a gain outside 20 to 100 ps/mV stops it with an error and no code. tcl/pulses.tcl measures the pulse pair for the trim procedure and the ramp and offset benches. tcl/gain.tcl measures the gain the same way at one code (`code`, default 12), for the records above. It also takes the input common mode (`vcm_in`), the source resistance (`rsource`) and the track time (`track_time`, the high phase of clk, default 250 ns) from the run's parameters, for example `signoff sim benches/records.toml gain --corner tt --at vcm_in=0.8`.
 
 ## Behavioural model
 
@@ -169,10 +175,10 @@ and at the end `conversions = N`. dt_ps is t(outp) minus t(outn), and tp_ps is t
 |---|---|
 | xschem | Leaf schematics and symbols (bias, ota, cmfb, fbnet, sampler, vtc_core, arbiter, clockgen), and the top-level symbol and schematic, poisevtc, for placing the macro |
 | spice | The simulated top level, poisevtc.spice, which instantiates the leaves and carries the estimated wire loads. xschem/poisevtc.sch must match it, which `make topcheck` checks |
-| benches | ngspice testbenches and their Tcl post scripts, and crossings.toml, which adds the crossings of the ranges for runs outside CI |
-| tcl | Pulse-pair measurement, the trim procedure, the model fit and records, and the top-level check |
+| benches | ngspice testbenches and their Tcl post scripts, crossings.toml, which adds the crossings of the ranges for runs outside CI, and records.toml with records.tcl, which add the gain and conversion benches for the records and print their tables |
+| tcl | Pulse-pair measurement, the trim procedure, the gain at one code, the model fit and records, and the top-level check |
 | model | The behavioural model, its testbench, the runner for the fit and the tt example of its parameter file |
 | tests | Tests of the Tcl code and the model runner, with their inputs in tests/cases, and the planted-fault patches in tests/faults |
 | signoff | The sign-off configuration, the locked limits and the pending list |
 | layout | vtc_core.tcl, the Magic script that draws vtc_core, and check.tcl, which `make layout` runs on it |
-| doc | The design review table with the runs made outside CI, the record of failed design attempts, the ramp and layout pictures and the scripts that draw them |
+| doc | The design review table with the runs made outside CI, the record of failed design attempts, the ramp, layout, gain drift and conversion pictures and the scripts that draw them |
