@@ -135,9 +135,6 @@ conversion: netlist layout
 	@cat $(RECORD_RUNS)/conversion/spec/conversion/tt/post.log
 	python3 doc/plot_conversion.py $(RECORD_RUNS)/conversion/spec/conversion/tt/conversion.txt doc/conversion.png $(COMMIT)
 
-model:
-	@echo "make model: the behavioural model is not built yet (listed in signoff/pending)"; exit 1
-
 # Draw vtc_core, check it with Magic's full rules and extract it
 layout:
 	@mkdir -p build/layout

@@ -3,8 +3,9 @@
 #
 # Writes doc/gain_codes.png and doc/linearity.png from the files that
 # make model-codes and make model-linearity leave in build/model, for example
-#   python3 doc/plot_model.py build/model 3cfb727 [transistor_codes.txt]
-# The optional third file holds "code gain" lines measured on transistors at tt.
+#   python3 doc/plot_model.py build/model 3cfb727 [transistor_codes.txt "make codes, b60af35"]
+# The optional file holds "code gain" lines measured on transistors at tt, and
+# the text after it names the run that measured them.
 
 import sys
 
@@ -24,7 +25,8 @@ for index, corner in enumerate(corners):
     axis.plot(codes[:, 0], codes[:, index + 1], marker=".", label=f"model, {corner}")
 if len(sys.argv) > 3:
     measured = np.loadtxt(sys.argv[3], ndmin=2)
-    axis.plot(measured[:, 0], measured[:, 1], "kx", markersize=8, label="transistors, tt, core extracted")
+    run = sys.argv[4] if len(sys.argv) > 4 else "run not named"
+    axis.plot(measured[:, 0], measured[:, 1], "kx", markersize=8, label=f"transistors, tt, core extracted ({run})")
 axis.axhspan(38.8, 41.2, color="0.85", label="40 ps/mV within 3%")
 axis.set_xlabel("trim code")
 axis.set_ylabel("gain (ps/mV)")

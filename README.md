@@ -50,13 +50,13 @@ tt is 1.8 V and 27 C, ss is 1.62 V, -40 C with high resistance and capacitance, 
 | Power while converting at code 12, uW (`ramp`) | 500 at tt | 467.0 | 321.6 | 636.5 | core extracted | met at tt |
 | Buffer closed-loop gain (`ramp`) | | 0.904 | 0.906 | 0.898 | core extracted | |
 | Capacitor at the core's input, pF (`noise`) | | 2.32 | 2.49 | 2.16 | core extracted | |
-| Model gain against the transistors | 2% | | | | | not built |
+| Model gain against the transistors at the model's trim code, % (`model`, `signoff sim signoff/poisevtc.toml model --corner tt,ss,ff`, commit 3cfb727) | 2 | 0.15 (code 12) | 0.55 (code 27) | 0.006 (code 2) | model and core extracted | met |
 
 The noise estimate is the root sum of four terms, each referred to the input through the buffer gain: the buffer and fbnet sampled with kT/C (142 uV at tt), the two detectors at their trip (45 uV), each sink's own current noise integrated over its ramp (128 uV), and the current common to both sinks integrated between the two trips at +250 mV (109 uV). The last two include the flicker noise of the sinks, their reference and the trim DAC from 1 kHz.
 
 The power at tt rose with the bias's warm-up fix, which added a 13 uA line driver and a dump that carries the trim bits that are off: 406 uW in an earlier ramp run on the schematic before it, 453 uW with it (core extracted, DAC units 4 um wide), and 467 uW once the DAC units were widened to 4.35 um to centre the trim range. ff is not judged for power; it reaches 637 uW there.
 
-Two planted faults are [[fault]] entries, each a patch in tests/faults that a test applies to a copy: `sign_from_wrong_grant` takes the sign from the wrong side's grant in the arbiter and is caught by the `function` row, and `capacitor_unit_on_wrong_side` wires one capacitor unit of capp to capn in layout/vtc_core.tcl and is caught by LVS. Both were caught in the CI run above.
+Three planted faults are [[fault]] entries, each a patch in tests/faults that a test applies to a copy: `sign_from_wrong_grant` takes the sign from the wrong side's grant in the arbiter and is caught by the `function` row, `capacitor_unit_on_wrong_side` wires one capacitor unit of capp to capn in layout/vtc_core.tcl and is caught by LVS, and `dac_units_on_wrong_bit` runs the bit-3 drain line of the trim DAC into half of the bit-4 row in xschem/bias.sch, so bit 3 weighs 16 units and bit 4 weighs 8. The model's DAC line then misses the transistors, and the `model_agreement` row catches it. The first two were caught in the CI run above.
 
 ![Time difference against the input at tt](doc/ramp_transfer.png)
 
@@ -64,7 +64,7 @@ Two planted faults are [[fault]] entries, each a patch in tests/faults that a te
 
 Both plots come from the `ramp` bench at tt in the CI run of commit c8fda46 (core extracted), drawn by doc/plot_ramp.py from its waveform file.
 
-Rows not met and parts not built yet stand in [signoff/pending](signoff/pending) with their best figure and reason: the model, its agreement row and make model, the planted fault that moves a model figure, the datasheet, the untrimmed gain spread (a stretch row), the track error and the reference's supply sensitivity. The crossings of the specification's ranges, the sample after a full-scale jump and the runs for each design-review fault are recorded in doc/design_review.rst with the commands that made them.
+The [datasheet](doc/datasheet.rst) gives every figure with its source and run, with the gain drift across temperature after a 27 C trim, the gain against every trim code, the sensitivities and the model's parameters. Rows not met stand in [signoff/pending](signoff/pending) with their best figure and reason: the untrimmed gain spread (a stretch row), the track error and the reference's supply sensitivity. The crossings of the specification's ranges, the sample after a full-scale jump and the runs for each design-review fault are recorded in doc/design_review.rst with the commands that made them.
 
 ## Layout
 
@@ -134,13 +134,15 @@ CI runs the same command from `.ci/run`, after printing signoff/pending. A whole
 | `make topcheck` | Netlists xschem/poisevtc.sch and fails at the first port, instance, node or value that differs from spice/poisevtc.spice |
 | `make model-test` | Verilates and runs the model testbench, then the model runner on tests/cases/model_stimulus.txt with the tt example parameters, and checks that it refuses a garbled stimulus. Build products go to build/model |
 | `make layout` | Draws vtc_core in Magic, checks it with Magic's full rules, extracts it and prints the capacitance to ground of capp and capn |
-| `make model` | Not built yet. It stops with a message |
+| `make model CORNER=tt` | Fits the behavioural model from block runs at that corner, runs it and the whole macro at the model's trim code, and prints every parameter and the gain error |
+| `make model-codes` | The model's gain at every trim code at tt, ss and ff, from the fits kept in build/model (fitting first where none is kept) |
+| `make model-linearity` | A 501-point sweep of the model over plus and minus 250 mV at its trim code, at tt, ss and ff |
 | `make drift` | The production trim at 27 C at tt, ss and ff, then the gain at each chosen code at -40, 27 and 85 C and the reference current at code 12, printed as tables and drawn in doc/gain_drift.png |
 | `make sensitivity` | The gain and offset at tt and code 12 with the source resistance, input common mode, track time or supply moved, one table each |
 | `make codes` | The gain at codes 0, 8, 16, 24 and 31 at tt |
 | `make conversion` | One conversion at +100 mV at tt with its timing, drawn in doc/conversion.png |
 
-The last four run outside CI through benches/records.toml, with vtc_core extracted, and keep their runs in build/records. Each runs at most `JOBS` simulations at once (4 unless you set it).
+The last four run outside CI through benches/records.toml, with vtc_core extracted, and keep their runs in build/records. Each runs at most `JOBS` simulations at once (4 unless you set it). The model records use the fits that `make model` keeps in build/model.
 
 ## Trim procedure
 
@@ -151,6 +153,8 @@ tcl/trim.tcl is the tester procedure. At each code it runs five conversions, dis
 model/poisevtc.sv is a real-number SystemVerilog model of the macro. Its ports are those of spice/poisevtc.spice in the same order, with vinp, vinn, vdd and vss as real inputs in volts. The parameters are in SI units and stand together at the top of the module. Their defaults are rough tt values, and the fit replaces them with values from the block runs of a corner.
 
 While trk is high, each capacitor settles with TAU_TRACK towards vcm plus or minus GAIN times half the differential input, where vcm is VCM_RATIO of the supply. The held level is clipped to the rails. When win rises, each side ramps down at I_SINK[code] (1 + LAMBDA_SINK (v - v_trip)) / C until it reaches TRIP_RATIO of the supply, and its done follows DELAY later. A side that has not finished by the time win falls has no pulse, and its capacitor keeps the level its ramp has reached. outp and outn rise OUT_DELAY after their done and fall when trk rises, where the done latches of the macro drop them when win falls, TRK_CLOSE less WIN_FALL earlier. No measurement uses the falling edges. trk and win come from clk and en through the gating of clockgen, so en can also rise or fall within a window. The sink current approaches each new value with WARM_TAU after en rises or the trim code changes, and the internal signal valid is low for the first three conversions after either. Edges are scheduled with real delays on a 1 fs grid, so a time difference is rounded by at most 1 fs.
+
+tcl/model_fit.tcl is the `model` bench. At its corner it runs the bias at every code (the DAC line I = Iu (Nb + code)), the core at codes 6 and 25 with their own bias, sampler, clock generator and arbiter (capacitance from the charge into each capacitor, sink current from the ramp times of two start levels, the sink's rise with level, trip and delay of each side), and the buffer and sampler over one track phase loaded by the core (A and its settling). It writes the parameter file, builds the runner, runs the model at every code, picks the code nearest 40 ps/mV and runs the whole macro there on transistors. It prints each parameter, both gains and `gain_error_pct`, which the `model_agreement` row holds to 2%. The fit keeps its parameter file in build/model/CORNER for the records and for your own system benches.
 
 model/poisevtc_tb.sv checks the model against its closed form with the default parameters, and stops with an error at the first miss. model/poisevtc_run.sv runs a list of conversions for the fit. It takes its parameter overrides from a file named poisevtc_params.svh, found through `+incdir` when it is verilated, with named overrides such as `.GAIN(0.93),` and no comma after the last one. model/poisevtc_params_tt.svh is the tt example.
 
