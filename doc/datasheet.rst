@@ -96,7 +96,7 @@ One conversion
 
 The clock is high for tracking and low for converting. When clk falls, trk
 opens the sampler first. About 1.7 ns later win steers both sinks onto their
-capacitors, and each capacitor ramps down at about 25 mV/ns from its sample
+capacitors, and each capacitor ramps down at about 21 mV/ns (tt) from its sample
 until its detector trips. The trip sets that side's done latch, which raises
 its pulse and steers its own sink back to its dummy, so the capacitor comes to
 rest just below the trip. The arbiter latches which side tripped first, and
@@ -147,8 +147,8 @@ value at every corner. The trim pins are static: change them only with en low
 or before three discarded conversions.
 
 With en low the macro draws 0.015 uA at tt, 0.17 uA at ss and 0.49 uA at ff
-(``startup`` bench, CI run of commit c8fda46, core extracted). Taking en low in
-the middle of a window ends that conversion with both pulses low, and the fourth
+(``startup`` bench, CI run of commit c8fda46, core extracted). The ``startup``
+bench takes en low in the middle of a conversion for 2 us, and the fourth
 conversion after en rises again is within 0.08% of its settled time difference
 (same run).
 
