@@ -269,8 +269,7 @@ of the blocks unchanged, so these figures still hold.
      - 0.15 (code 12)
      - 0.55 (code 27)
      - 0.006 (code 2)
-     - model and core extracted, ``signoff sim signoff/poisevtc.toml model``,
-       commit 3cfb727
+     - model and core extracted, ``model``, CI run of commit 4e630a4
 
 The noise is an estimate. ngspice has no periodic noise analysis, so the
 ``noise`` bench adds four ``.noise`` terms, each referred to the input through
@@ -612,6 +611,11 @@ The model does not carry the macro's own nonlinearity beyond the sink's rise
 with level, and it has no mismatch, noise or supply dependence of the bias.
 Use it for gain, timing and sign, and the transistor figures for linearity,
 offset and noise.
+
+A planted slip in the trim DAC's wiring (half of the bit-4 units on the bit-3
+line) moves the model's DAC line, and the model then misses the transistors by
+20.6% at tt, 5.4% at ss and 9.9% at ff, so the ``model_agreement`` row fails
+(``dac_units_on_wrong_bit``, CI run of commit 4e630a4).
 
 Layout
 ------

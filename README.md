@@ -50,13 +50,13 @@ tt is 1.8 V and 27 C, ss is 1.62 V, -40 C with high resistance and capacitance, 
 | Power while converting at code 12, uW (`ramp`) | 500 at tt | 467.0 | 321.6 | 636.5 | core extracted | met at tt |
 | Buffer closed-loop gain (`ramp`) | | 0.904 | 0.906 | 0.898 | core extracted | |
 | Capacitor at the core's input, pF (`noise`) | | 2.32 | 2.49 | 2.16 | core extracted | |
-| Model gain against the transistors at the model's trim code, % (`model`, `signoff sim signoff/poisevtc.toml model --corner tt,ss,ff`, commit 3cfb727) | 2 | 0.15 (code 12) | 0.55 (code 27) | 0.006 (code 2) | model and core extracted | met |
+| Model gain against the transistors at the model's trim code, % (`model`, CI run of commit 4e630a4, the same figures as `signoff sim signoff/poisevtc.toml model --corner tt,ss,ff` at 3cfb727) | 2 | 0.15 (code 12) | 0.55 (code 27) | 0.006 (code 2) | model and core extracted | met |
 
 The noise estimate is the root sum of four terms, each referred to the input through the buffer gain: the buffer and fbnet sampled with kT/C (142 uV at tt), the two detectors at their trip (45 uV), each sink's own current noise integrated over its ramp (128 uV), and the current common to both sinks integrated between the two trips at +250 mV (109 uV). The last two include the flicker noise of the sinks, their reference and the trim DAC from 1 kHz.
 
 The power at tt rose with the bias's warm-up fix, which added a 13 uA line driver and a dump that carries the trim bits that are off: 406 uW in an earlier ramp run on the schematic before it, 453 uW with it (core extracted, DAC units 4 um wide), and 467 uW once the DAC units were widened to 4.35 um to centre the trim range. ff is not judged for power; it reaches 637 uW there.
 
-Three planted faults are [[fault]] entries, each a patch in tests/faults that a test applies to a copy: `sign_from_wrong_grant` takes the sign from the wrong side's grant in the arbiter and is caught by the `function` row, `capacitor_unit_on_wrong_side` wires one capacitor unit of capp to capn in layout/vtc_core.tcl and is caught by LVS, and `dac_units_on_wrong_bit` runs the bit-3 drain line of the trim DAC into half of the bit-4 row in xschem/bias.sch, so bit 3 weighs 16 units and bit 4 weighs 8. The model's DAC line then misses the transistors, and the `model_agreement` row catches it. The first two were caught in the CI run above.
+Three planted faults are [[fault]] entries, each a patch in tests/faults that a test applies to a copy: `sign_from_wrong_grant` takes the sign from the wrong side's grant in the arbiter and is caught by the `function` row, `capacitor_unit_on_wrong_side` wires one capacitor unit of capp to capn in layout/vtc_core.tcl and is caught by LVS, and `dac_units_on_wrong_bit` runs the bit-3 drain line of the trim DAC into half of the bit-4 row in xschem/bias.sch, so bit 3 weighs 16 units and bit 4 weighs 8. The model's DAC line then misses the transistors by 20.6% at tt, 5.4% at ss and 9.9% at ff, and the `model_agreement` row catches it. All three were caught in the CI run of commit 4e630a4, and the first two also in that of c8fda46.
 
 ![Time difference against the input at tt](doc/ramp_transfer.png)
 
@@ -121,7 +121,7 @@ To run the tests (the netlists, the top-level check, `make layout`, the Tcl test
 make test
 ```
 
-CI runs the same command from `.ci/run`, after printing signoff/pending. A whole CI run of commit c8fda46 in a clean clone with an empty HOME took 2349 s on 8 cores, with SIGNOFF OPEN for poisevtc (only the model row open) and SIGNOFF PASS for vtc_core. That is over the 30 minutes the specification aims at: the trim search at ss (six codes and a ramp, near 20 minutes) and the startup bench with its en toggle (near 10 minutes a corner) set the length, and a machine with fewer cores takes longer.
+CI runs the same command from `.ci/run`, after printing signoff/pending. A whole CI run of commit 4e630a4 in a clean clone with an empty HOME and the shared lock beside it took 3263 s on 8 cores and ended SIGNOFF PASS for both poisevtc and vtc_core, with all three planted faults caught. That is over the 30 minutes the specification aims at: the trim search at ss (near 20 minutes), the `model` bench (near 12 minutes a corner under load) and its planted fault, which reruns it at every corner (702 s for both circuit faults), set the length, and a machine with fewer cores takes longer. The earlier run of commit c8fda46, which the results table cites, took 2349 s before the model bench was added.
 
 ## Make targets
 
