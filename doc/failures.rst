@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a design attempt that did not work, with its cause and the fix
-that followed. Figures come from the schematic, in the bench named.
+that followed. Figures come from the schematic, in the bench named, unless an
+entry names another source.
 
 Sink mirror ratio of nine
 -------------------------
@@ -211,7 +212,9 @@ before, line for line. You can compare it with a copy of the earlier netlist
 Model settling from the buffer's dc gain
 ----------------------------------------
 
-The first fit took A as the buffer's differential output before tracking and
+The first fit (``signoff sim signoff/poisevtc.toml model --corner tt`` on the
+work that became commit 3cfb727, core extracted, other blocks schematic) took A
+as the buffer's differential output before tracking and
 fitted the settling of the sample towards it. At tt the sample was 0.9067 of
 the input against 0.9044 for the buffer, so no settling fits. The capacitors
 pull the buffer's common mode down when the sampler closes, and the
@@ -222,9 +225,12 @@ constant to those two points (0.9117 and 47.8 ns at tt).
 Sink output conductance in amperes per volt
 -------------------------------------------
 
-With one output conductance in A/V for every code, referred to each code's own
+In the same kind of run (``model`` bench at tt, core extracted, its core run
+read again by the fit), with one output conductance in A/V for every code,
+referred to each code's own
 trip level, the sink units found at codes 6 and 25 differed by 2.8% at tt, so
 the model would have missed the transistors by near 1.4% at either end of the
 trim range. The sink's rise with level is now relative (per volt, 0.21 at tt),
 and every code's current is referred to one trip level a side, as in the
-model. The units now agree within 0.26% at tt, 0.29% at ss and 0.34% at ff.
+model. The units now agree within 0.26% at tt, 0.29% at ss and 0.34% at ff
+(``signoff sim signoff/poisevtc.toml model --corner tt,ss,ff``, commit 3cfb727).

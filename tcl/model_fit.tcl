@@ -68,8 +68,10 @@ proc fit::pins {code} {
 
 # Reference current at every trim code
 #
-# Each bias drives a diode like the core's reference, and the line
-# I = Iu (Nb + code) is fitted through the 32 currents.
+# Each bias drives a 2/2 nfet diode, as in the biasdc bench, which holds iref
+# near 1 V like the core's cascoded reference, and the line I = Iu (Nb + code)
+# is fitted through the 32 currents. Only the line's shape is used, so the
+# diode's offset from the real reference does not enter the model.
 proc fit::bias {} {
     set body "vdd vdd 0 {vdd}\n"
     append body ".subckt diode in vss\nvm in d 0\nxd d d vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1\n.ends\n"
@@ -234,6 +236,8 @@ proc fit::core {cm swing} {
     foreach code $core_codes {
         set c c$code
         append body "xbias_$c en [pins $code] iref_$c ibc_$c ibota_$c ibcmfb_$c vcm_$c vdd 0 bias\n"
+        # Load the unused OTA and cmfb currents with 2/2 diodes, so the bias
+        # outputs sit near their working levels and do not rail
         append body "xloadota_$c ibota_$c ibota_$c 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1\n"
         append body "xloadcmfb_$c ibcmfb_$c ibcmfb_$c 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1\n"
         append body "vsrcp_$c srcp_$c 0 pwl([steps $levels_p])\nvsrcn_$c srcn_$c 0 pwl([steps $levels_n])\n"
@@ -243,6 +247,8 @@ proc fit::core {cm swing} {
         append body "vqp_$c sp_$c capp_$c 0\nvqn_$c sn_$c capn_$c 0\n"
         append body "xcore_$c capp_$c capn_$c win_$c en iref_$c ibc_$c donep_$c donen_$c vdd 0 vtc_core\n"
         append body "xarbiter_$c donep_$c donen_$c win_$c en outp_$c outn_$c sign_$c vdd 0 arbiter\n"
+        # Load each output with the TDC's buf_2 and 50 fF, the harness's 30 fF
+        # plus the 20 fF wire that spice/poisevtc.spice puts on each pin
         foreach out {outp outn sign} {
             append body "xl${out}_$c ${out}_$c 0 0 vdd vdd l${out}_$c sky130_fd_sc_hd__buf_2\nc${out}_$c ${out}_$c 0 50f\n"
         }
