@@ -58,10 +58,10 @@ xwin winin vss vss vdd vdd win sky130_fd_sc_hd__buf_2
 * Sampler legs as in the macro, kit devices in the bench so the core stays the only cell
 xswnp bufp trk midp vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xswpp midp trkb bufp vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrsp capp midp vss sky130_fd_pr__res_high_po_0p35 L=14
+xrsp capp midp vss sky130_fd_pr__res_high_po_0p35 L=8.5
 xswnn bufn trk midn vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xswpn midn trkb bufn vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrsn capn midn vss sky130_fd_pr__res_high_po_0p35 L=14
+xrsn capn midn vss sky130_fd_pr__res_high_po_0p35 L=8.5
 xcore capp capn win vdd iref ibc donep donen vddcore vss vtc_core
 
 * Arbiter inputs and wire

@@ -47,10 +47,10 @@ C {iopin.sym} -560 -160 0 1 {name=p_vdd lab=vdd}
 C {iopin.sym} -560 320 0 1 {name=p_vss lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 0 0 0 {name=MN1 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X comment="lvt against the ss cold dead band, twice the first width for a shorter track time constant"}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -140 0 0 1 {name=MP1 W=12 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X comment="lvt, carries the top of the range, under 2.1 kOhm at ss"}
-C {sky130_fd_pr/res_high_po_0p35.sym} -270 170 0 0 {name=R1 L=14 model=res_high_po_0p35 spiceprefix=X mult=1 comment="15 kOhm, noise bandwidth near 8 MHz with the 2 pF"}
+C {sky130_fd_pr/res_high_po_0p35.sym} -270 170 0 0 {name=R1 L=8.5 model=res_high_po_0p35 spiceprefix=X mult=1 comment="10.6 kOhm, settles within 0.5 mV by the end of tracking at ss, noise bandwidth near 10 MHz at ff"}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 1 {name=MN2 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X comment="lvt against the ss cold dead band, twice the first width for a shorter track time constant"}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 140 0 0 0 {name=MP2 W=12 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X comment="lvt, carries the top of the range, under 2.1 kOhm at ss"}
-C {sky130_fd_pr/res_high_po_0p35.sym} 270 170 0 1 {name=R2 L=14 model=res_high_po_0p35 spiceprefix=X mult=1 comment="15 kOhm, noise bandwidth near 8 MHz with the 2 pF"}
+C {sky130_fd_pr/res_high_po_0p35.sym} 270 170 0 1 {name=R2 L=8.5 model=res_high_po_0p35 spiceprefix=X mult=1 comment="10.6 kOhm, settles within 0.5 mV by the end of tracking at ss, noise bandwidth near 10 MHz at ff"}
 C {lab_wire.sym} -190 80 0 1 {name=l1 sig_type=std_logic lab=midp}
 C {lab_pin.sym} -380 0 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -160 0 0 0 {name=l3 sig_type=std_logic lab=vdd}
