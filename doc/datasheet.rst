@@ -630,15 +630,12 @@ deck and Magic's full rules with no violation, and LVS matches 117 devices and
 Open items
 ----------
 
-Three figures are not met, and none is a binding row of the specification.
+Two figures are not met, and neither is a binding row of the specification.
 Each stands in signoff/pending with its best figure.
 
 * The gain before trim spreads from 28.72 ps/mV at ff to 56.92 ps/mV at ss at
   code 12, against the stretch row's 34 to 46 ps/mV. The trim covers it.
-* At the end of tracking the capacitor is 1.07 mV at tt, 4.18 mV at ss and
-  0.13 mV at ff short of the buffer output, against the design review's
-  0.5 mV. It is a gain error, which the trim removes.
 * The reference moves 5.9% from 1.62 to 1.98 V at ss and -40 C, because the
   beta multiplier pair has no cascode. Trim at the operating supply.
 
-None of the three has three recorded design attempts yet.
+Neither has three recorded design attempts yet.

@@ -25,15 +25,20 @@ here with the corner and the date of the netlists it ran on.
      - Bench ``sampler`` prints ``ron_max_kohm``, run outside CI at tt, ss, ff
        and the seven crossings (recorded below). Bench ``ramp`` prints
        ``track_error_mv`` (capacitor against buffer output at the end of
-       tracking) at every corner in CI. On the extracted core (commit ac41715)
-       it is 1.07 mV at tt, 4.18 mV at ss and 0.13 mV at ff. It stays above 0.5 mV and
-       open in signoff/pending, as a gain error that the trim removes.
+       tracking) at every corner in CI. With the 15 kOhm series resistors
+       (commit ac41715, core extracted) it was 1.07 mV at tt, 4.18 mV at ss and
+       0.13 mV at ff. With 10.6 kOhm (commit ea94807, core extracted) it is
+       0.165 mV at tt, 0.113 mV at ss and 0.052 mV at ff, under the 0.5 mV.
    * - 2
      - Front-end noise bandwidth of 36 MHz makes the total near 420 uV.
      - serious
-     - A high_po resistor near 15 kOhm in series with each sampler leg.
+     - A high_po resistor in series with each sampler leg, shortened from
+       15 to 10.6 kOhm to settle the track error of fault 9.
      - Bench ``noise`` prints ``noise_bw_mhz`` and the front-end term at every
-       corner (4.5 to 7.0 MHz, 120 to 175 uV, schematic, commit 7db7786). Bench
+       corner (4.5 to 7.0 MHz, 120 to 175 uV, schematic, commit 7db7786). With
+       10.6 kOhm they are 6.8 to 10.3 MHz and 138 to 194 uV, and the total is
+       233.5 uV at ss, 250.0 uV at tt and 275.1 uV at ff (commit ea94807, core
+       extracted). Bench
        ``ramp`` prints ``buffer_gain`` at every corner (0.877 to 0.887).
    * - 3
      - Trim range off centre, ss needs a code above 31.
@@ -87,7 +92,10 @@ here with the corner and the date of the netlists it ran on.
      - Track time constant 46 to 57 ns leaves 1.1 to 2.5% of each step.
      - minor
      - A gain error removed by the trim. Clock duty held to 50% within 2%.
-     - Bench ``ramp`` prints ``track_error_mv`` at every corner.
+       The sampler's series resistors are 10.6 kOhm, which shortens the final
+       time constant at ss from near 50 ns to near 26 ns.
+     - Bench ``ramp`` prints ``track_error_mv`` at every corner (0.165 mV at
+       tt, 0.113 mV at ss, 0.052 mV at ff, commit ea94807, core extracted).
    * - 10
      - CI time left out the faults and the drawn core.
      - minor on 8 cores, serious on 2
