@@ -526,9 +526,13 @@ gain falls by near 0.24% for each 100 Ohm a side and the trim cannot see a
 source that differs from the tester's. Keep the source at 100 Ohm a side or
 below, or trim with the receiver's own filter driving the input. A clock duty
 of 50% within 2% moves the gain by less than 0.1%, because the sample is
-nearly settled after 240 ns. The gain moves near 2% over the supply range,
-through the bias reference, which has no cascode on its pair, so trim at the
-operating supply.
+nearly settled after 240 ns. The supply rows come from a bias whose pair and
+line mirror had no cascodes, so their drains followed vdd and the reference at
+code 12 moved 5.9% at ss, 4.4% at tt and 3.7% at ff from 1.62 to 1.98 V. Both
+are now cascoded, and the reference moves 0.33% at ss, 0.24% at tt and 0.22%
+at ff (``signoff sim signoff/poisevtc.toml biasdc --corner C --at
+vdd=1.62,1.98``, bias schematic, commit 46ca6e7). The ramp has not been rerun
+at the two supplies since.
 
 Behavioural model
 -----------------
@@ -635,7 +639,5 @@ Each stands in signoff/pending with its best figure.
 
 * The gain before trim spreads from 28.72 ps/mV at ff to 56.92 ps/mV at ss at
   code 12, against the stretch row's 34 to 46 ps/mV. The trim covers it.
-* The reference moves 5.9% from 1.62 to 1.98 V at ss and -40 C, because the
-  beta multiplier pair has no cascode. Trim at the operating supply.
 
 Neither has three recorded design attempts yet.

@@ -64,7 +64,8 @@ Three planted faults are [[fault]] entries, each a patch in tests/faults that a 
 
 Both plots come from the `ramp` bench at tt in the CI run of commit c8fda46 (core extracted), drawn by doc/plot_ramp.py from its waveform file.
 
-The [datasheet](doc/datasheet.rst) gives every figure with its source and run, with the gain drift across temperature after a 27 C trim, the gain against every trim code, the sensitivities and the model's parameters. Rows not met stand in [signoff/pending](signoff/pending) with their best figure and reason: the untrimmed gain spread (a stretch row) and the reference's supply sensitivity. The crossings of the specification's ranges, the sample after a full-scale jump and the runs for each design-review fault are recorded in doc/design_review.rst with the commands that made them.
+The [datasheet](doc/datasheet.rst) gives every figure with its source and run, with the gain drift across temperature after a 27 C trim, the gain against every trim code, the sensitivities and the model's parameters. Rows not met stand in [signoff/pending](signoff/pending) with their best figure and reason: the untrimmed gain spread, a stretch row. The crossings of the specification's ranges, the sample after a full-scale jump and the runs for each design-review fault are recorded in doc/design_review.rst with the commands that made them.
+
 
 ## Layout
 
