@@ -531,7 +531,7 @@ line mirror had no cascodes, so their drains followed vdd and the reference at
 code 12 moved 5.9% at ss, 4.4% at tt and 3.7% at ff from 1.62 to 1.98 V. Both
 are now cascoded, and the reference moves 0.33% at ss, 0.24% at tt and 0.22%
 at ff (``signoff sim signoff/poisevtc.toml biasdc --corner C --at
-vdd=1.62,1.98``, bias schematic, commit 46ca6e7). The ramp has not been rerun
+vdd=1.62,1.98``, bias schematic, commit 6f166ed). The ramp has not been rerun
 at the two supplies since.
 
 Behavioural model
@@ -634,10 +634,11 @@ deck and Magic's full rules with no violation, and LVS matches 117 devices and
 Open items
 ----------
 
-Two figures are not met, and neither is a binding row of the specification.
-Each stands in signoff/pending with its best figure.
-
-* The gain before trim spreads from 28.72 ps/mV at ff to 56.92 ps/mV at ss at
-  code 12, against the stretch row's 34 to 46 ps/mV. The trim covers it.
-
-Neither has three recorded design attempts yet.
+One figure is not met, the stretch row for the gain before trim, and it stands
+in signoff/pending with its best figure. At code 12 the gain is 54.72 ps/mV at
+ss and 29.52 ps/mV at ff (``ramp`` bench, core extracted, commit e443e3f),
+against 34 to 46 ps/mV. The trim covers it. The MIM capacitor and every kit
+resistor spread the same way, so a reference set by a resistor alone cannot
+meet the row. A share of the reference that follows Vgs/R met it in a trial
+netlist (40.18, 44.72 and 34.62 ps/mV at tt, ss and ff), and the design
+failures record its three attempts. It is not part of this design yet.

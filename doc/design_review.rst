@@ -27,7 +27,7 @@ here with the corner and the date of the netlists it ran on.
        ``track_error_mv`` (capacitor against buffer output at the end of
        tracking) at every corner in CI. With the 15 kOhm series resistors
        (commit ac41715, core extracted) it was 1.07 mV at tt, 4.18 mV at ss and
-       0.13 mV at ff. With 10.6 kOhm (commit ea94807, core extracted) it is
+       0.13 mV at ff. With 10.6 kOhm (commit 38adb46, core extracted) it is
        0.165 mV at tt, 0.113 mV at ss and 0.052 mV at ff, under the 0.5 mV.
    * - 2
      - Front-end noise bandwidth of 36 MHz makes the total near 420 uV.
@@ -37,7 +37,7 @@ here with the corner and the date of the netlists it ran on.
      - Bench ``noise`` prints ``noise_bw_mhz`` and the front-end term at every
        corner (4.5 to 7.0 MHz, 120 to 175 uV, schematic, commit 7db7786). With
        10.6 kOhm they are 6.8 to 10.3 MHz and 138 to 194 uV, and the total is
-       233.5 uV at ss, 250.0 uV at tt and 275.1 uV at ff (commit ea94807, core
+       233.5 uV at ss, 250.0 uV at tt and 275.1 uV at ff (commit 38adb46, core
        extracted). Bench
        ``ramp`` prints ``buffer_gain`` at every corner (0.877 to 0.887).
    * - 3
@@ -95,7 +95,7 @@ here with the corner and the date of the netlists it ran on.
        The sampler's series resistors are 10.6 kOhm, which shortens the final
        time constant at ss from near 50 ns to near 26 ns.
      - Bench ``ramp`` prints ``track_error_mv`` at every corner (0.165 mV at
-       tt, 0.113 mV at ss, 0.052 mV at ff, commit ea94807, core extracted).
+       tt, 0.113 mV at ss, 0.052 mV at ff, commit 38adb46, core extracted).
    * - 10
      - CI time left out the faults and the drawn core.
      - minor on 8 cores, serious on 2

@@ -234,3 +234,117 @@ trim range. The sink's rise with level is now relative (per volt, 0.21 at tt),
 and every code's current is referred to one trip level a side, as in the
 model. The units now agree within 0.26% at tt, 0.29% at ss and 0.34% at ff
 (``signoff sim signoff/poisevtc.toml model --corner tt,ss,ff``, commit 3cfb727).
+
+Track error with 15 kOhm series resistors
+-----------------------------------------
+
+With 15 kOhm in series with each sampler leg, the capacitor was still 1.07 mV
+at tt, 4.18 mV at ss and 0.13 mV at ff short of the buffer output at the end
+of tracking (``ramp`` bench, core extracted, commit ac41715), against 0.5 mV.
+At ss the capacitors end a conversion near 0.61 V, well below the trip, and
+climb near 0.45 V while tracking. The buffer output dips by near 165 mV when
+trk rises and recovers in near 50 ns, and the error then decays with near
+48 ns, most of it the series resistor. The switches give 0.46 to 1.96 kOhm at
+ss (``sampler`` bench) and trk is already high for 247 ns, so neither was a
+lever. The resistors are now 10.6 kOhm (L = 8.5 um). The error is 0.165 mV
+at tt, 0.113 mV at ss and 0.052 mV at ff, and the noise estimate rises from
+255.7 to 275.1 uV at ff (``ramp`` and ``noise`` benches, core extracted,
+commit 38adb46).
+
+Bias reference following the supply
+-----------------------------------
+
+The reference at code 12 moved 5.9% at ss, 4.4% at tt and 3.7% at ff from
+1.62 to 1.98 V (``signoff sim signoff/poisevtc.toml biasdc --corner C --at
+vdd=1.62,1.98``, bias schematic, commit f74e8b0). Operating points at both
+supplies put it in two drains that sit one PMOS source-gate drop below vdd.
+The drain of the K = 8 side of the weak-inversion pair went from 0.32 to
+0.67 V at ss while its diode partner stayed at 0.58 V, and through the drain
+barrier lowering of its L = 1 um devices the core current rose 4.05%. The
+drain of the line mirror's output half added 1.6%.
+
+The first fix cascoded both halves of the pair and of the line mirror with
+40/1 devices, biased from a diode fed by a PMOS on the pair's gate line pg
+(commit 5b784db). It met the supply figure (0.21 to 0.40%), but the core then
+had a second stable state. ng could rise with the cascodes still off, the
+start-up released, and a scratch transient at ff took near 39 us after en to
+start. The cascode bias now comes from a copy of the pc branch, which follows
+ng, so the cascodes rise whenever the core does, and the cascodes are 10/0.5
+to load that bias lightly (commit 6f166ed). The reference moves 0.33% at ss,
+0.24% at tt and 0.22% at ff over the supply range, and the ``startup`` bench
+gives 1.0000 to 1.0002 of a forced start at tt, ss and ff.
+
+Cascode bias overshoot at enable
+--------------------------------
+
+With the cascode bias nc fed by a full copy of the pc branch (M126 1.68/16,
+M127 0.42/5), the fourth conversion after en rises was 0.26% low at ff in the
+``warmup`` bench (bias schematic), against 0.2%. At enable the start-up pulls
+pc near 0.04 V, M126 turns fully on and nc overshoots to 1.24 V. The core
+current dips while nc falls back, the line overshoots by 15 mV, and the DAC
+gates follow it through the shorted filter resistor for near 1 us. Copies of
+twice and four times the current gave 0.71% and 1.59%, a quarter copy gave
+1.03% and a 0.1 pF capacitor on nc gave 0.38%. A half copy (M126 0.84/16,
+M127 0.42/10) gives 0.073% at tt, 0.073% at ss and 0.167% at ff, and the
+reference still moves 0.37% at ss and 0.39% at ff over the supply range.
+
+Untrimmed gain spread
+---------------------
+
+The gain before trim at code 12 was 39.70 ps/mV at tt, 56.92 at ss and 28.72
+at ff (``ramp`` bench, core extracted, commit ac41715), against the stretch
+row's 34 to 46. Runs of the bias with one condition at a time moved from tt
+(``biasdc`` bench with extra corners, bias schematic, commit f74e8b0) split
+the ss and ff gain ratios into these factors, with the capacitor, the buffer
+gain and the sink mirror taken from the model fit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Factor
+     - ss
+     - ff
+   * - Temperature of the PTAT current
+     - 1.138
+     - 0.915
+   * - n-diffusion resistor corner
+     - 1.104
+     - 0.897
+   * - MIM capacitor corner
+     - 1.117
+     - 0.891
+   * - Supply
+     - 1.031
+     - 0.983
+   * - Transistors, buffer gain and sink mirror
+     - 0.976
+     - 0.966
+
+Their products are 1.415 and 0.695 against the measured 1.434 and 0.723, and
+the 4% left at ff was not traced. The capacitor alone gives a ratio of 1.255
+between ss and ff, and every kit resistor moves with it, so a bias set by a
+resistor alone cannot go below near 1.48, against the 1.353 that the row
+allows. A share of the reference
+that falls with temperature, and with the slow corner, is the lever.
+
+1. A Vgs/R share added to the sink line, three PTAT units to two Vgs/R
+   units, gives a reference flat in temperature (-1.0% and +0.5% at -40 and
+   85 C at tt). The reference at code 12 was 20.41, 18.91 and 22.29 uA at tt,
+   ss and ff, which predicts 39.7, 47.8 and 32.2 ps/mV, short at both ends
+   (bias runs on the bias of commit f74e8b0, trial not committed).
+2. Two PTAT units to three Vgs/R units gave 40.19, 45.84 and 34.05 ps/mV
+   (``ramp`` bench, core extracted, the same trial), inside the row by less
+   than 0.2 ps/mV at ss and ff. The drift after a 27 C trim turns to -7.1% at
+   -40 C and +5.7% at 85 C, the bias takes 34 to 37 uA against 25 to 39 uA,
+   and the OTA and cmfb biases follow the new reference. A 0.45 pF capacitor
+   in the share's loop first left the fourth conversion after en 4.35% off at
+   ss, and 36 um2 brought it to 0.008%.
+3. The same share added, as a netlist, to the bias with the cascoded pair and
+   line mirror and to the 10.6 kOhm sampler resistors gave 40.18, 44.72 and
+   34.62 ps/mV (``ramp`` bench, core extracted, trial on commit e443e3f, not
+   committed). The cascodes remove the supply factor, so both ends keep near
+   0.6 ps/mV or more.
+
+The share is not in the design yet. It must be drawn into the bias with the
+cascodes, and its noise, trim codes at every corner and drift must be run
+before it replaces the PTAT line.

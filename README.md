@@ -66,7 +66,6 @@ Both plots come from the `ramp` bench at tt in the CI run of commit c8fda46 (cor
 
 The [datasheet](doc/datasheet.rst) gives every figure with its source and run, with the gain drift across temperature after a 27 C trim, the gain against every trim code, the sensitivities and the model's parameters. Rows not met stand in [signoff/pending](signoff/pending) with their best figure and reason: the untrimmed gain spread, a stretch row. The crossings of the specification's ranges, the sample after a full-scale jump and the runs for each design-review fault are recorded in doc/design_review.rst with the commands that made them.
 
-
 ## Layout
 
 vtc_core is the drawn block. layout/vtc_core.tcl draws it in Magic with the kit's device generators and standard cells, and `make layout` runs it, checks it with Magic's full rules and extracts it. The core is 128 um wide and 147 um tall. The capacitor array is at the top, then the detectors beside their capacitor taps with the done latches between them, the steering switches and cascodes, the two sink rows with the reference in the middle, and the degeneration resistors. The gate-line filter and the cascode bias are placed at the bottom, outside the matched rows. The positive side is drawn on the left and the negative side is its mirror image.
