@@ -146,10 +146,10 @@ settle. From the fourth, the reference current is within 0.2% of its settled
 value at every corner. The trim pins are static: change them only with en low
 or before three discarded conversions.
 
-With en low the macro draws 0.015 uA at tt, 0.17 uA at ss and 0.49 uA at ff
-(``startup`` bench, CI run of commit c8fda46, core extracted). The ``startup``
+With en low the macro draws 0.014 uA at tt, 0.17 uA at ss and 0.49 uA at ff
+(``startup`` bench, CI run of commit 0b197c0, core extracted). The ``startup``
 bench takes en low in the middle of a conversion for 2 us, and the fourth
-conversion after en rises again is within 0.08% of its settled time difference
+conversion after en rises again is within 0.15% of its settled time difference
 (same run).
 
 The gain is trimmed at test with tcl/trim.tcl. It applies plus and minus
@@ -166,9 +166,10 @@ capacitance. ff is 1.98 V and 85 C with low resistance and capacitance. The
 source column says whether a figure comes from the model, from every block on
 its schematic, or from the transistors with the extracted core ("core
 extracted"). Unless a row names another run, the figure comes from the CI run
-of commit c8fda46 in a clean clone (``.ci/run``, which runs
-``signoff run signoff/poisevtc.toml``). Every later commit leaves the netlists
-of the blocks unchanged, so these figures still hold.
+of commit 0b197c0 in a clean clone (``.ci/run``, which runs
+``signoff run signoff/poisevtc.toml``). Rows that name commit ac41715 or
+c8fda46 ran before the sampler's series resistors went from 15 to 10.6 kOhm
+and the bias pair and line mirror were cascoded, and were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -182,28 +183,28 @@ of the blocks unchanged, so these figures still hold.
      - Source and run
    * - Gain after trim, ps/mV
      - 38.8 to 41.2
-     - 39.70 (code 12)
-     - 39.69 (code 28)
-     - 39.76 (code 2)
+     - 39.84 (code 12)
+     - 40.38 (code 25)
+     - 39.35 (code 3)
      - core extracted, ``trim``
    * - Linearity after trim, largest deviation from the best-fit line over
        plus and minus 250 mV, % of span (11 steps)
      - 1 (stretch 0.3)
-     - 0.027
-     - 0.199
-     - 0.020
+     - 0.028
+     - 0.141
+     - 0.018
      - core extracted, ``trim``
    * - Gain before trim (code 12), ps/mV
      - 34 to 46 (stretch)
-     - 39.70
-     - 56.92
-     - 28.72
+     - 39.85
+     - 54.71
+     - 29.53
      - core extracted, ``trim``
    * - Input-referred noise, uV rms, estimate from ``.noise``
      - 300
-     - 234.2
-     - 222.2
-     - 255.7
+     - 249.5
+     - 226.6
+     - 275.6
      - core extracted, ``noise``
    * - The same with every block on its schematic
      - 300
@@ -214,7 +215,7 @@ of the blocks unchanged, so these figures still hold.
        commit c8fda46
    * - Offset sigma, 30 fixed seeds, mV
      - 8
-     - 3.77
+     - 4.20
      -
      -
      - core extracted, ``offset``
@@ -234,15 +235,15 @@ of the blocks unchanged, so these figures still hold.
        --at vcm_in=0.8``, commit ac41715
    * - Differential loop phase margin, sampler closed and open, degrees
      - 55
-     - 85.1, 63.6
-     - 86.0, 63.5
-     - 84.6, 64.0
+     - 87.6, 63.7
+     - 88.4, 62.7
+     - 86.6, 64.4
      - schematic, ``stability``
    * - Common-mode loop phase margin, sampler closed and open, degrees
      - 55
-     - 87.5, 65.8
-     - 92.0, 70.1
-     - 84.0, 61.6
+     - 83.5, 65.8
+     - 88.5, 70.5
+     - 79.2, 61.5
      - schematic, ``stability``
    * - Reference after start-up against a forced start (1 us and 100 us
        supply ramps, en step, whole-macro re-enable)
@@ -254,22 +255,22 @@ of the blocks unchanged, so these figures still hold.
    * - Reference error when the fourth conversion after power-up, en or a
        trim change starts, %
      - 0.2
-     - 0.015
-     - 0.016
-     - 0.085
+     - 0.076
+     - 0.073
+     - 0.149
      - schematic (bias), ``warmup``
    * - Power while converting at code 12, uW
      - 500 at tt
      - 467.0
-     - 321.6
-     - 636.5
+     - 336.6
+     - 620.8
      - core extracted, ``ramp``
    * - Model gain against the transistors at the model's trim code, %
      - 2
-     - 0.15 (code 12)
-     - 0.55 (code 27)
-     - 0.006 (code 2)
-     - model and core extracted, ``model``, CI run of commit 4e630a4
+     - 0.17 (code 12)
+     - 0.46 (code 25)
+     - 0.03 (code 3)
+     - model and core extracted, ``model``
 
 The noise is an estimate. ngspice has no periodic noise analysis, so the
 ``noise`` bench adds four ``.noise`` terms, each referred to the input through
@@ -278,11 +279,19 @@ detectors at their trip, each sink's own current noise over its ramp, and the
 current common to both sinks between the two trips at +250 mV. The sink terms
 include flicker noise from 1 kHz.
 
-Power is judged at tt only. At ff it reaches 637 uW, because the PTAT bias
+Power is judged at tt only. At ff it reaches 621 uW, because the PTAT bias
 raises every current with temperature.
 
 Gain drift across temperature
 -----------------------------
+
+The drift, the gain against code, the source, common-mode and track-time
+sensitivities, the conversion plot and the model's sweeps below ran before the
+sampler's series resistors went from 15 to 10.6 kOhm and the bias pair and
+line mirror were cascoded (commits 38adb46 to 0b197c0), and they were not run
+again. Those changes move the untrimmed gain by a few percent at the ss and ff
+corners, which the trim removes, and they have not been run across
+temperature.
 
 The gain is trimmed once, at 27 C. Each process corner below was trimmed with
 the production procedure at 27 C at the supply, resistance and capacitance of
@@ -513,26 +522,31 @@ with the extracted core). The offset is that of the fit through plus and minus
      - +0.05%
      - -0.073
    * - Supply 1.62 V
-     - 40.500
-     - +2.02%
-     - 0.010
+     - 39.865
+     - +0.04%
+     - 0.062
    * - Supply 1.98 V
-     - 38.975
-     - -1.82%
-     - -0.045
+     - 39.823
+     - -0.07%
+     - -0.043
 
 The source resistance adds to the feedback network's input resistance, so the
 gain falls by near 0.24% for each 100 Ohm a side and the trim cannot see a
 source that differs from the tester's. Keep the source at 100 Ohm a side or
 below, or trim with the receiver's own filter driving the input. A clock duty
 of 50% within 2% moves the gain by less than 0.1%, because the sample is
-nearly settled after 240 ns. The supply rows come from a bias whose pair and
-line mirror had no cascodes, so their drains followed vdd and the reference at
-code 12 moved 5.9% at ss, 4.4% at tt and 3.7% at ff from 1.62 to 1.98 V. Both
-are now cascoded, and the reference moves 0.33% at ss, 0.24% at tt and 0.22%
-at ff (``signoff sim signoff/poisevtc.toml biasdc --corner C --at
-vdd=1.62,1.98``, bias schematic, commit 6f166ed). The ramp has not been rerun
-at the two supplies since.
+nearly settled after 240 ns.
+
+The supply rows ran later, on the cascoded bias and the 10.6 kOhm sampler
+resistors (``signoff sim benches/records.toml gain --corner tt --at
+vdd=1.62,1.8,1.98``, commit 0b197c0, transistors with the extracted core),
+and their change is against 39.849 ps/mV at 1.8 V in that run. The gain moves
+less than 0.1% over the supply range, so you can trim at any supply in it.
+Before the pair and the line mirror of the bias were cascoded, their drains
+followed vdd and the gain moved +2.02% and -1.82% (``make sensitivity``,
+commit 1a9c1aa). The trim DAC's unit current now moves 0.27% at tt, 0.37% at
+ss and 0.39% at ff from 1.62 to 1.98 V (``signoff sim signoff/poisevtc.toml biasdc --corner C
+--at vdd=1.62,1.98``, bias schematic, commit 0b197c0).
 
 Behavioural model
 -----------------
@@ -563,7 +577,7 @@ way the trim procedure measures, so the difference is the model's gain error.
 same bench at every corner. Use the parameter files that the fit leaves in
 build/model/CORNER to simulate the macro in a system bench.
 
-.. list-table:: Fitted parameters (``signoff sim signoff/poisevtc.toml model``, commit 3cfb727)
+.. list-table:: Fitted parameters (``model`` bench, CI run of commit 0b197c0)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -572,37 +586,37 @@ build/model/CORNER to simulate the macro in a system bench.
      - ss
      - ff
    * - Buffer gain A, settled through the sampler
-     - 0.9117
-     - 0.9109
-     - 0.9057
+     - 0.9112
+     - 0.9136
+     - 0.9038
    * - Settling time constant while tracking, ns
-     - 47.8
-     - 49.2
-     - 43.6
+     - 41.4
+     - 36.8
+     - 41.9
    * - Capacitance a side, pF
      - 2.229
      - 2.490
      - 1.985
    * - Sink unit Iu, uA, and base Nb, units
-     - 1.316, 24.01
-     - 1.038, 24.03
-     - 1.675, 24.01
+     - 1.315, 24.01
+     - 1.089, 24.02
+     - 1.627, 24.01
    * - Sink rise with level, per V
      - 0.206
      - 0.144
-     - 0.108
+     - 0.109
    * - Trip level, V
      - 0.815
-     - 0.650
-     - 0.977
+     - 0.648
+     - 0.978
    * - Delay beyond the ramp, ns
      - 2.40
-     - 3.03
-     - 2.66
+     - 3.00
+     - 2.71
    * - Model gain at code 12, ps/mV
-     - 39.64
-     - 56.90
-     - 28.72
+     - 39.78
+     - 54.68
+     - 29.52
 
 The capacitance is the charge into each capacitor's node, so it contains the
 MIM units, the wiring, the detector input and the steering switch junctions.
@@ -618,8 +632,8 @@ offset and noise.
 
 A planted slip in the trim DAC's wiring (half of the bit-4 units on the bit-3
 line) moves the model's DAC line, and the model then misses the transistors by
-20.6% at tt, 5.4% at ss and 9.9% at ff, so the ``model_agreement`` row fails
-(``dac_units_on_wrong_bit``, CI run of commit 4e630a4).
+20.6% at tt, 4.9% at ss and 9.9% at ff, so the ``model_agreement`` row fails
+(``dac_units_on_wrong_bit``, CI run of commit 0b197c0).
 
 Layout
 ------
@@ -635,9 +649,9 @@ Open items
 ----------
 
 One figure is not met, the stretch row for the gain before trim, and it stands
-in signoff/pending with its best figure. At code 12 the gain is 54.72 ps/mV at
-ss and 29.52 ps/mV at ff (``ramp`` bench, core extracted, commit e443e3f),
-against 34 to 46 ps/mV. The trim covers it. The MIM capacitor and every kit
+in signoff/pending with its best figure. At code 12 the gain is 54.71 ps/mV at
+ss and 29.53 ps/mV at ff (``trim`` bench, core extracted, CI run of commit
+0b197c0), against 34 to 46 ps/mV. The trim covers it. The MIM capacitor and every kit
 resistor spread the same way, so a reference set by a resistor alone cannot
 meet the row. A share of the reference that follows Vgs/R met it in a trial
 netlist (40.18, 44.72 and 34.62 ps/mV at tt, ss and ff), and the design

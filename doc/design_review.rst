@@ -100,8 +100,8 @@ here with the corner and the date of the netlists it ran on.
      - CI time left out the faults and the drawn core.
      - minor on 8 cores, serious on 2
      - The budget counts them.
-     - The elapsed time that ``.ci/run`` prints, recorded in the README (778 s
-       on 8 cores for a clean clone).
+     - The elapsed time that ``.ci/run`` prints, recorded in the README (3527 s
+       on 8 cores for a clean clone of commit 0b197c0, over the 30-minute aim).
    * - 11
      - Noise table understated once referred through A.
      - minor

@@ -279,14 +279,16 @@ Cascode bias overshoot at enable
 
 With the cascode bias nc fed by a full copy of the pc branch (M126 1.68/16,
 M127 0.42/5), the fourth conversion after en rises was 0.26% low at ff in the
-``warmup`` bench (bias schematic), against 0.2%. At enable the start-up pulls
+``warmup`` bench (bias schematic, commit e443e3f), against 0.2%. At enable the start-up pulls
 pc near 0.04 V, M126 turns fully on and nc overshoots to 1.24 V. The core
 current dips while nc falls back, the line overshoots by 15 mV, and the DAC
 gates follow it through the shorted filter resistor for near 1 us. Copies of
 twice and four times the current gave 0.71% and 1.59%, a quarter copy gave
-1.03% and a 0.1 pF capacitor on nc gave 0.38%. A half copy (M126 0.84/16,
+1.03% and a 0.1 pF capacitor on nc gave 0.38% (trial netlists, not kept). A half copy (M126 0.84/16,
 M127 0.42/10) gives 0.073% at tt, 0.073% at ss and 0.167% at ff, and the
-reference still moves 0.37% at ss and 0.39% at ff over the supply range.
+DAC unit current still moves 0.37% at ss and 0.39% at ff over the supply
+range (``warmup`` and ``biasdc`` benches, bias schematic, the netlist of
+commit 0b197c0 before its six en switches on the DAC steering nodes).
 
 Untrimmed gain spread
 ---------------------

@@ -29,34 +29,34 @@ The time difference is t(outp) minus t(outn). The first three conversions after 
 
 ## Results
 
-tt is 1.8 V and 27 C, ss is 1.62 V, -40 C with high resistance and capacitance, ff is 1.98 V, 85 C with low resistance and capacitance. Unless a row says otherwise, the figures come from the CI run of commit c8fda46 in a clean clone (`.ci/run`, which calls `make test` and so `signoff run signoff/poisevtc.toml`). In that configuration vtc_core is its extracted layout and every other block its schematic ("core extracted" below). "Schematic" means every block from its schematic. The noise figures are estimates from `.noise`, because ngspice has no periodic noise analysis for this clocked circuit.
+tt is 1.8 V and 27 C, ss is 1.62 V, -40 C with high resistance and capacitance, ff is 1.98 V, 85 C with low resistance and capacitance. Unless a row says otherwise, the figures come from the CI run of commit 0b197c0 in a clean clone (`.ci/run`, which calls `make test` and so `signoff run signoff/poisevtc.toml`). In that configuration vtc_core is its extracted layout and every other block its schematic ("core extracted" below). "Schematic" means every block from its schematic. The noise figures are estimates from `.noise`, because ngspice has no periodic noise analysis for this clocked circuit.
 
 | Figure | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | Conversion errors on the 11-step ramp (`ramp`) | 0 | 0 | 0 | 0 | core extracted | met |
-| Gain after trim, ps/mV (`trim`) | 38.8 to 41.2 | 39.70 (code 12) | 39.69 (code 28) | 39.76 (code 2) | core extracted | met |
-| Linearity after trim, % of span (`trim`) | 1.0 (stretch 0.3) | 0.027 | 0.199 | 0.020 | core extracted | met, stretch met |
-| Gain at the default code 12, ps/mV (`trim`) | 34 to 46 (stretch) | 39.70 | 56.92 | 28.72 | core extracted | stretch missed |
-| Input-referred noise, uV rms, estimate (`noise`) | 300 | 234.2 | 222.2 | 255.7 | core extracted | met |
-| The same on the schematic (`signoff sim signoff/poisevtc.toml noise --corner tt,ss,ff --schematic`, commit c8fda46) | 300 | 237.4 | 224.0 | 262.9 | schematic | met |
-| Offset sigma, 30 fixed seeds, mV (`offset`) | 8 | 3.77 | | | core extracted | met |
-| The same on the schematic (`signoff sim signoff/poisevtc.toml offset --corner tt --schematic`, commit ac41715) | 8 | 3.65 | | | schematic | met |
-| Differential loop phase margin, deg, sampler closed and open (`stability`) | 55 | 85.1, 63.6 | 86.0, 63.5 | 84.6, 64.0 | schematic | met |
-| Common-mode loop phase margin, deg, sampler closed and open (`stability`) | 55 | 87.5, 65.8 | 92.0, 70.1 | 84.0, 61.6 | schematic | met |
+| Gain after trim, ps/mV (`trim`) | 38.8 to 41.2 | 39.84 (code 12) | 40.38 (code 25) | 39.35 (code 3) | core extracted | met |
+| Linearity after trim, % of span (`trim`) | 1.0 (stretch 0.3) | 0.028 | 0.141 | 0.018 | core extracted | met, stretch met |
+| Gain at the default code 12, ps/mV (`trim`) | 34 to 46 (stretch) | 39.85 | 54.71 | 29.53 | core extracted | stretch missed |
+| Input-referred noise, uV rms, estimate (`noise`) | 300 | 249.5 | 226.6 | 275.6 | core extracted | met |
+| The same on the schematic (`signoff sim signoff/poisevtc.toml noise --corner tt,ss,ff --schematic`, commit c8fda46, before the 10.6 kOhm sampler resistors) | 300 | 237.4 | 224.0 | 262.9 | schematic | met |
+| Offset sigma, 30 fixed seeds, mV (`offset`) | 8 | 4.20 | | | core extracted | met |
+| The same on the schematic (`signoff sim signoff/poisevtc.toml offset --corner tt --schematic`, commit ac41715, before the bias cascodes) | 8 | 3.65 | | | schematic | met |
+| Differential loop phase margin, deg, sampler closed and open (`stability`) | 55 | 87.6, 63.7 | 88.4, 62.7 | 86.6, 64.4 | schematic | met |
+| Common-mode loop phase margin, deg, sampler closed and open (`stability`) | 55 | 83.5, 65.8 | 88.5, 70.5 | 79.2, 61.5 | schematic | met |
 | Reference after start-up over a forced start: 1 us ramp, 100 us ramp, en step, whole-macro re-enable (`startup`) | 0.98 to 1.02 | 1.000 to 1.0001 | 1.000 to 1.0002 | 1.000 to 1.0001 | core extracted | met |
-| Reference error of the fourth conversion after power-up, en or a trim change, % (`warmup`, a row of this design) | 0.2 | 0.015 | 0.016 | 0.085 | schematic (bias) | met |
-| Fourth conversion after a whole-macro en toggle: time difference and sink current against settled, % (`startup`) | | -0.075, 0.019 | 0.009, 0.027 | -0.035, 0.059 | core extracted | |
-| Supply current with en low, uA (`startup`) | | 0.015 | 0.17 | 0.49 | core extracted | |
-| Power while converting at code 12, uW (`ramp`) | 500 at tt | 467.0 | 321.6 | 636.5 | core extracted | met at tt |
-| Buffer closed-loop gain (`ramp`) | | 0.904 | 0.906 | 0.898 | core extracted | |
+| Reference error of the fourth conversion after power-up, en or a trim change, % (`warmup`, a row of this design) | 0.2 | 0.076 | 0.073 | 0.149 | schematic (bias) | met |
+| Fourth conversion after a whole-macro en toggle: time difference and sink current against settled, % (`startup`) | | -0.050, 0.147 | -0.146, -0.057 | -0.067, -0.021 | core extracted | |
+| Supply current with en low, uA (`startup`) | | 0.014 | 0.17 | 0.49 | core extracted | |
+| Power while converting at code 12, uW (`ramp`) | 500 at tt | 467.0 | 336.6 | 620.8 | core extracted | met at tt |
+| Buffer closed-loop gain (`ramp`) | | 0.904 | 0.910 | 0.896 | core extracted | |
 | Capacitor at the core's input, pF (`noise`) | | 2.32 | 2.49 | 2.16 | core extracted | |
-| Model gain against the transistors at the model's trim code, % (`model`, CI run of commit 4e630a4, the same figures as `signoff sim signoff/poisevtc.toml model --corner tt,ss,ff` at 3cfb727) | 2 | 0.15 (code 12) | 0.55 (code 27) | 0.006 (code 2) | model and core extracted | met |
+| Model gain against the transistors at the model's trim code, % (`model`) | 2 | 0.17 (code 12) | 0.46 (code 25) | 0.03 (code 3) | model and core extracted | met |
 
-The noise estimate is the root sum of four terms, each referred to the input through the buffer gain: the buffer and fbnet sampled with kT/C (142 uV at tt), the two detectors at their trip (45 uV), each sink's own current noise integrated over its ramp (128 uV), and the current common to both sinks integrated between the two trips at +250 mV (109 uV). The last two include the flicker noise of the sinks, their reference and the trim DAC from 1 kHz.
+The noise estimate is the root sum of four terms, each referred to the input through the buffer gain: the buffer and fbnet sampled with kT/C (167 uV at tt), the two detectors at their trip (45 uV), each sink's own current noise integrated over its ramp (128 uV), and the current common to both sinks integrated between the two trips at +250 mV (107 uV). The front-end term rose from 142 uV when the sampler's series resistors went from 15 to 10.6 kOhm to settle the track error. The last two include the flicker noise of the sinks, their reference and the trim DAC from 1 kHz.
 
-The power at tt rose with the bias's warm-up fix, which added a 13 uA line driver and a dump that carries the trim bits that are off: 406 uW in an earlier ramp run on the schematic before it, 453 uW with it (core extracted, DAC units 4 um wide), and 467 uW once the DAC units were widened to 4.35 um to centre the trim range. ff is not judged for power; it reaches 637 uW there.
+The power at tt rose with the bias's warm-up fix, which added a 13 uA line driver and a dump that carries the trim bits that are off: 406 uW in an earlier ramp run on the schematic before it, 453 uW with it (core extracted, DAC units 4 um wide), and 467 uW once the DAC units were widened to 4.35 um to centre the trim range. ff is not judged for power; it reaches 621 uW there.
 
-Three planted faults are [[fault]] entries, each a patch in tests/faults that a test applies to a copy: `sign_from_wrong_grant` takes the sign from the wrong side's grant in the arbiter and is caught by the `function` row, `capacitor_unit_on_wrong_side` wires one capacitor unit of capp to capn in layout/vtc_core.tcl and is caught by LVS, and `dac_units_on_wrong_bit` runs the bit-3 drain line of the trim DAC into half of the bit-4 row in xschem/bias.sch, so bit 3 weighs 16 units and bit 4 weighs 8. The model's DAC line then misses the transistors by 20.6% at tt, 5.4% at ss and 9.9% at ff, and the `model_agreement` row catches it. All three were caught in the CI run of commit 4e630a4, and the first two also in that of c8fda46.
+Three planted faults are [[fault]] entries, each a patch in tests/faults that a test applies to a copy: `sign_from_wrong_grant` takes the sign from the wrong side's grant in the arbiter and is caught by the `function` row, `capacitor_unit_on_wrong_side` wires one capacitor unit of capp to capn in layout/vtc_core.tcl and is caught by LVS, and `dac_units_on_wrong_bit` runs the bit-3 drain line of the trim DAC into half of the bit-4 row in xschem/bias.sch, so bit 3 weighs 16 units and bit 4 weighs 8. The model's DAC line then misses the transistors by 20.6% at tt, 4.9% at ss and 9.9% at ff, and the `model_agreement` row catches it. All three were caught in the CI runs of commits 0b197c0 and 4e630a4, and the first two also in that of c8fda46.
 
 ![Time difference against the input at tt](doc/ramp_transfer.png)
 
@@ -64,7 +64,7 @@ Three planted faults are [[fault]] entries, each a patch in tests/faults that a 
 
 Both plots come from the `ramp` bench at tt in the CI run of commit c8fda46 (core extracted), drawn by doc/plot_ramp.py from its waveform file.
 
-The [datasheet](doc/datasheet.rst) gives every figure with its source and run, with the gain drift across temperature after a 27 C trim, the gain against every trim code, the sensitivities and the model's parameters. Rows not met stand in [signoff/pending](signoff/pending) with their best figure and reason: the untrimmed gain spread, a stretch row. The crossings of the specification's ranges, the sample after a full-scale jump and the runs for each design-review fault are recorded in doc/design_review.rst with the commands that made them.
+The [datasheet](doc/datasheet.rst) gives every figure with its source and run, with the gain drift across temperature after a 27 C trim, the gain against every trim code, the sensitivities and the model's parameters. Open items stand in [signoff/pending](signoff/pending) with their reason: the untrimmed gain spread, a stretch row whose best figure and three design attempts are in [doc/failures.rst](doc/failures.rst), and the architecture's track-phase figures, which the 10.6 kOhm sampler resistors have overtaken. The crossings of the specification's ranges, the sample after a full-scale jump and the runs for each design-review fault are recorded in doc/design_review.rst with the commands that made them.
 
 ## Layout
 
@@ -121,7 +121,7 @@ To run the tests (the netlists, the top-level check, `make layout`, the Tcl test
 make test
 ```
 
-CI runs the same command from `.ci/run`, after printing signoff/pending. A whole CI run of commit 4e630a4 in a clean clone with an empty HOME and the shared lock beside it took 3263 s on 8 cores and ended SIGNOFF PASS for both poisevtc and vtc_core, with all three planted faults caught. That is over the 30 minutes the specification aims at: the trim search at ss (near 20 minutes), the `model` bench (near 12 minutes a corner under load) and its planted fault, which reruns it at every corner (702 s for both circuit faults), set the length, and a machine with fewer cores takes longer. The earlier run of commit c8fda46, which the results table cites, took 2349 s before the model bench was added.
+CI runs the same command from `.ci/run`, after printing signoff/pending. A whole CI run of commit 0b197c0 in a clean clone with an empty HOME and the shared lock beside it took 3527 s on 8 cores (3263 s for commit 4e630a4) and ended SIGNOFF PASS for both poisevtc and vtc_core, with all three planted faults caught. That is over the 30 minutes the specification aims at: the trim search at ss (near 20 minutes), the `model` bench (near 12 minutes a corner under load) and its planted fault, which reruns it at every corner (797 s for both circuit faults), set the length, and a machine with fewer cores takes longer. The earlier run of commit c8fda46, which the results table cites, took 2349 s before the model bench was added.
 
 ## Make targets
 
