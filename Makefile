@@ -5,6 +5,7 @@ export PDK_ROOT
 HOME ?= /tmp
 CORNER ?= tt
 CONFIG := signoff/poisevtc.toml
+CONFIGS := $(CONFIG) signoff/vtc_core.toml
 CELLS := bias ota cmfb fbnet sampler vtc_core arbiter clockgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
@@ -145,11 +146,19 @@ layout:
 test-tcl:
 	tclsh tests/run.tcl
 
-# Sign off the macro and the drawn core, and fail if either fails
+# Sign off the macro and the drawn core, fail if either fails, and report the CPU time of each
+#
+# times must run in this shell, not in a command substitution, to see the
+# children's time.
 signoff: netlist layout
 	@status=0; \
-	signoff run $(CONFIG) || status=1; \
-	signoff run signoff/vtc_core.toml || status=1; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		times > build/cpu_before.txt; \
+		signoff run $$config || status=1; \
+		times > build/cpu_after.txt; \
+		tclsh tcl/cpu_report.tcl build/signoff/$$name "$$(tail -1 build/cpu_before.txt)" "$$(tail -1 build/cpu_after.txt)" || status=1; \
+	done; \
 	exit $$status
 
 test: netlist topcheck layout test-tcl model-test signoff
