@@ -68,17 +68,15 @@ proc fit::pins {code} {
 
 # Reference current at every trim code
 #
-# Each bias drives a 2/2 nfet diode, as in the biasdc bench, which holds iref
-# near 1 V like the core's cascoded reference, and the line I = Iu (Nb + code)
-# is fitted through the 32 currents. Only the line's shape is used, so the
-# diode's offset from the real reference does not enter the model.
+# The 32 biases and their 2/2 nfet diodes are the biasdc bench's own array,
+# so the line that the model takes is the one that the dac_line row judges.
+# The diode holds iref near 1 V like the core's cascoded reference, and the
+# line I = Iu (Nb + code) is fitted through the 32 currents. Only the line's
+# shape is used, so the diode's offset from the real reference does not enter
+# the model.
 proc fit::bias {} {
-    set body "vdd vdd 0 {vdd}\n"
-    append body ".subckt diode in vss\nvm in d 0\nxd d d vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1\n.ends\n"
-    for {set code 0} {$code < 32} {incr code} {
-        append body "xbias$code vdd [pins $code] iref$code ibc$code ibota$code ibcmfb$code vcm$code vdd 0 bias\n"
-        append body "xload$code iref$code 0 diode\n"
-    }
+    variable root
+    set body "vdd vdd 0 {vdd}\n.include [file join $root benches bias_codes.sp]\n"
     append body ".control\nop\n"
     for {set code 0} {$code < 32} {incr code} {
         append body "let current = i(v.xload$code.vm)\necho \"iref_$code = \$&current\"\n"
