@@ -102,14 +102,14 @@ proc drift {folder data commit} {
             error "records: gain runs at $process differ in code ($codes)"
         }
 
-        # Take iref at code 12 from the second iref_ua line of biasdc
+        # Take iref at code 12 from biasdc
         set currents {}
         foreach temp $temperatures {
             set found ""
             foreach path [logs [file join $folder biasdc] biasdc run.log] {
                 set deck [read_text [file join [file dirname $path] run.sp]]
                 if {[regexp -line "^\\* run at $process\\M" $deck] && [regexp -line {^\.temp (\S+)$} $deck -> at] && $at == $temp} {
-                    set found [figure [read_text $path] iref_ua $path 1]
+                    set found [figure [read_text $path] iref_ua $path 0]
                 }
             }
             if {$found eq ""} {

@@ -68,7 +68,7 @@ proc fit::pins {code} {
 
 # Reference current at every trim code
 #
-# The 32 biases and their 2/2 nfet diodes are the biasdc bench's own array,
+# The 32 biases and their 2/2 nfet diodes are the dac bench's own array,
 # so the line that the model takes is the one that the dac_line row judges.
 # The diode holds iref near 1 V like the core's cascoded reference, and the
 # line I = Iu (Nb + code) is fitted through the 32 currents. Only the line's
