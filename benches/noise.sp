@@ -35,18 +35,12 @@ vtrims1 trims1 0 0
 vtrims0 trims0 0 0
 
 * detector: its input held at the trip while the first stage is enabled
-xbiasd end trimd0 trimd1 trimd2 trimd3 trimd4 irefd ibcd ibotad ibcmfbd vcmd vdd 0 bias
-xcored trip capnd vdd end irefd ibcd donepd donend vdd 0 vtc_core
+* The copy has no bias, since its sinks discharge into the held nodes and
+* only the detector's own noise is measured.
+xcored trip capnd vdd end 0 0 donepd donend vdd 0 vtc_core
 vtrip trip 0 dc {0.5*vdd} ac 1
 vholdd capnd 0 dc {0.65*vdd}
-rotad ibotad 0 100k
-rcmfbd ibcmfbd 0 100k
 vend end 0 {vdd}
-vtrimd4 trimd4 0 0
-vtrimd3 trimd3 0 {vdd}
-vtrimd2 trimd2 0 {vdd}
-vtrimd1 trimd1 0 0
-vtrimd0 trimd0 0 0
 
 * done lines held low, so both sinks stay on their capacitors and the detector stays enabled
 vdonesp doneps 0 0
@@ -55,53 +49,49 @@ vdonedp donepd 0 0
 vdonedn donend 0 0
 
 * beta multipliers start on their running branch
-.nodeset v(xbiasf.ng)=0.49 v(xbiass.ng)=0.49 v(xbiasd.ng)=0.49
-.nodeset v(xbiasf.pg)={vdd-1.13} v(xbiass.pg)={vdd-1.13} v(xbiasd.pg)={vdd-1.13}
-.nodeset v(xbiasf.pc)={vdd-0.92} v(xbiass.pc)={vdd-0.92} v(xbiasd.pc)={vdd-0.92}
+.nodeset v(xbiasf.ng)=0.49 v(xbiass.ng)=0.49
+.nodeset v(xbiasf.pg)={vdd-1.13} v(xbiass.pg)={vdd-1.13}
+.nodeset v(xbiasf.pc)={vdd-0.92} v(xbiass.pc)={vdd-0.92}
 
 vdd vdd 0 {vdd}
 rtemperature vdd 0 1meg
+.csparam supply = {vdd}
 
 .control
 let boltzmann = 1.380649e-23
 
-* find the detector trip
-dc vtrip 1.2 0.6 -5m
-let level = v(vdd)[0] * 0.5
-meas dc trip_v when v(xcored.detp)=level cross=1
-setplot const
-let trip = dc1.trip_v
-alter vtrip dc = trip
-echo "trip_v = $&trip"
-
 * operating point: temperature, sink current, vcm
 op
+set point = $curplot
 setplot const
-let kelvin = op1.@rtemperature[temp] + 273.15
-let isink = -op1.i(vholdp)
-let vcm = op1.v(capps)
+let kelvin = {$point}.@rtemperature[temp] + 273.15
+let isink = -{$point}.i(vholdp)
+let vcm = {$point}.v(capps)
 let isink_ua = isink * 1e6
-let steering = op1.v(xcores.onp) - op1.v(xcores.offp)
+let steering = {$point}.v(xcores.onp) - {$point}.v(xcores.offp)
 echo "isink_ua = $&isink_ua"
 echo "steering_v = $&steering"
 
 * capacitance on a capacitor node at vcm_ref, MIM, detector gate and junctions
 ac lin 1 1meg 1meg
-let capacitor = abs(imag(ac1.i(vholdp)))/(2*pi*1e6)
+set point = $curplot
 setplot const
-let capacitor = ac1.capacitor
+let capacitor = abs(imag({$point}.i(vholdp)))/(2*pi*1e6)
 let capacitor_pf = capacitor*1e12
 echo "capacitor_pf = $&capacitor_pf"
 
 * front end sampled onto the capacitors, grid point 50 at 316 kHz
 noise v(cappf, capnf) vsourcep dec 20 1k 1g
+set integrated = $curplot
+setplot previous
+set spectrum = $curplot
 setplot const
-let gain_a = noise1.onoise_spectrum[0] / noise1.inoise_spectrum[0]
-let white = noise1.onoise_spectrum[50]
-let sampled = noise2.onoise_total / gain_a
+let gain_a = {$spectrum}.onoise_spectrum[0] / {$spectrum}.inoise_spectrum[0]
+let white = {$spectrum}.onoise_spectrum[50]
+let sampled = {$integrated}.onoise_total / gain_a
 let ktc = sqrt(2 * boltzmann * kelvin / capacitor) / gain_a
 let frontend = sqrt(sampled^2 - ktc^2)
-let bandwidth = (noise2.onoise_total / white)^2 / 1e6
+let bandwidth = ({$integrated}.onoise_total / white)^2 / 1e6
 let frontend_uv = frontend * 1e6
 let ktc_uv = ktc * 1e6
 echo "buffer_gain_a = $&gain_a"
@@ -109,11 +99,52 @@ echo "noise_bw_mhz = $&bandwidth"
 echo "frontend_uv = $&frontend_uv"
 echo "ktc_uv = $&ktc_uv"
 
+* find the detector trip on a 5 mV grid from 1.2 V down
+* Every dc sweep point falls back to gmin stepping in this circuit, so the
+* crossing is found by bisection with one operating point a step. The two grid
+* points around it are then interpolated, as meas does on a swept curve.
+let level = supply * 0.5
+let low = 0
+let high = 120
+let low_found = 0
+let high_found = 0
+let count = 0
+while high - low > 1 & count < 10
+  let middle = floor((low + high) / 2)
+  alter vtrip dc = 1.2 - 0.005 * middle
+  op
+  set point = $curplot
+  setplot const
+  let detector_middle = {$point}.v(xcored.detp)
+  if detector_middle < level
+    let low = middle
+    let detector_low = detector_middle
+    let low_found = 1
+  else
+    let high = middle
+    let detector_high = detector_middle
+    let high_found = 1
+  end
+  let count = count + 1
+end
+if low_found = 0 | high_found = 0 | high - low > 1
+  echo "error: the detector does not trip between 1.2 and 0.6 V"
+  quit 1
+end
+let trip_low = 1.2 - 0.005 * low
+let trip_high = 1.2 - 0.005 * high
+let trip = trip_low + (level - detector_low) * (trip_high - trip_low) / (detector_high - detector_low)
+alter vtrip dc = trip
+echo "trip_v = $&trip"
+
 * detector first stage, output noise over its own gain
 noise v(xcored.detp) vtrip dec 20 1k 10g
+set integrated = $curplot
+setplot previous
+set spectrum = $curplot
 setplot const
-let detector_gain = noise3.onoise_spectrum[0] / noise3.inoise_spectrum[0]
-let detector_one = noise4.onoise_total / detector_gain
+let detector_gain = {$spectrum}.onoise_spectrum[0] / {$spectrum}.inoise_spectrum[0]
+let detector_one = {$integrated}.onoise_total / detector_gain
 let detector = sqrt(2) * detector_one / gain_a
 let detector_one_uv = detector_one * 1e6
 let detector_uv = detector * 1e6
@@ -123,11 +154,15 @@ echo "detector_uv = $&detector_uv"
 
 * sinks and the current common to both, over the full band
 noise v(difference) vholdp dec 20 1k 1g
+setplot previous
+set difference = $curplot
 noise v(sum) vholdp dec 20 1k 1g
+setplot previous
+set sum = $curplot
 setplot const
-let frequency = noise5.frequency
-let difference_spectrum = noise5.onoise_spectrum
-let common_spectrum = sqrt(abs(noise7.onoise_spectrum^2 - difference_spectrum^2)) / 2
+let frequency = {$difference}.frequency
+let difference_spectrum = {$difference}.onoise_spectrum
+let common_spectrum = sqrt(abs({$sum}.onoise_spectrum^2 - difference_spectrum^2)) / 2
 let step = frequency[1, length(frequency) - 1] - frequency[0, length(frequency) - 2]
 
 * own noise of each sink, integrated over its ramp
