@@ -58,5 +58,8 @@ echo "vcm_ratio = $&vcm_ratio"
 echo "iref_load_v = $&iref_load_v"
 echo "ibota_load_v = $&ibota_load_v"
 echo "load_change_pct = $&load_change_pct"
+
+* Print the run's CPU time for the CI budget
+shell cat /proc/$$/stat
 .endc
 .end

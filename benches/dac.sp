@@ -80,5 +80,8 @@ echo "base_units = $&base_units"
 echo "dac_monotonic = $&monotonic"
 echo "dac_step_max_pct = $&step_max"
 echo "dac_step_error_lsb = $&step_error"
+
+* Print the run's CPU time for the CI budget
+shell cat /proc/$$/stat
 .endc
 .end

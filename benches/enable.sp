@@ -177,5 +177,8 @@ echo "bias_ratio = $&ratio_reenable"
 set wr_singlescale
 set wr_vecnames
 wrdata enable.txt v(en) v(clk) v(xdut.win) v(outp) v(outn) v(sign) idp idref v(xdut.capp) v(xdut.capn) v(xdut.xcore.ngate) v(xdut.xbias.nr)
+
+* Print the run's CPU time for the CI budget
+shell cat /proc/$$/stat
 .endc
 .end

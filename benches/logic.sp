@@ -153,5 +153,8 @@ meas tran iavg avg i(vsup) from=1000n to=3000n
 let logic_ua = -iavg * 1e6
 echo "logic_ua = $&logic_ua"
 wrdata logic.txt v(clk) v(trk) v(trkb) v(win) v(setp) v(setn) v(donep) v(donen) v(outp) v(outn) v(sign) v(xarb.grant_p) v(xarb.grant_n) v(xarb.lock_p) v(xarb.lock_n)
+
+* Print the run's CPU time for the CI budget
+shell cat /proc/$$/stat
 .endc
 .end

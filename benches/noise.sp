@@ -198,5 +198,8 @@ echo "noise: input_uv is an estimate from .noise, since ngspice has no periodic 
 let total = sqrt(sampled^2 + detector^2 + sink^2 + gateline^2)
 let input_uv = total * 1e6
 echo "input_uv = $&input_uv"
+
+* Print the run's CPU time for the CI budget
+shell cat /proc/$$/stat
 .endc
 .end

@@ -180,5 +180,8 @@ foreach case c o
     echo "loopgain_{$loop}_db = $&lg"
   end
 end
+
+* Print the run's CPU time for the CI budget
+shell cat /proc/$$/stat
 .endc
 .end

@@ -78,5 +78,8 @@ echo "vcm_off_v = $&vcm_off"
 echo "ibias_ua = $&ibias_ua"
 
 wrdata startup.txt i(v.xl1a.vm) i(v.xl2a.vm) i(v.xl3a.vm) i(v.xl4a.vm) v(x4.su)
+
+* Print the run's CPU time for the CI budget
+shell cat /proc/$$/stat
 .endc
 .end

@@ -94,5 +94,8 @@ end
 echo "warmup_pct = $&worst"
 let iref_ua = fin_en*1e6
 echo "iref_ua = $&iref_ua"
+
+* Print the run's CPU time for the CI budget
+shell cat /proc/$$/stat
 .endc
 .end

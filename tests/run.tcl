@@ -6,6 +6,7 @@ source [file join $here .. tcl pulses.tcl]
 source [file join $here .. tcl trim.tcl]
 source [file join $here .. tcl model_records.tcl]
 source [file join $here .. tcl topcheck.tcl]
+source [file join $here .. tcl cpu_report.tcl]
 set cases [file join $here cases]
 
 set passed 0
@@ -139,6 +140,29 @@ check errors_order_and_sign {
     if {[pulses::errors $wrong] != 1} { error "wrong sign not counted" }
     set dead [lreplace $good 1 1 [dict create input_mv 20.0 dt 0.1e-9 sign 0.0]]
     if {[pulses::errors $dead] != 0} { error "sign judged inside the dead band" }
+}
+
+# CPU records of a run folder
+check cpu_stat_line {
+    near [cpu::seconds {4243 (ngspice) R 4241 4243 99 0 -1 4194304 100 0 0 0 1000 200 0 0 20 0 1 0 644658 413278617}] 12.0 1e-9 "seconds"
+    if {[cpu::seconds {4243 (tclsh) R 4241 4243 99 0 -1 4194304 100 0 0 0 1000 200}] ne ""} { error "a record of another program" }
+    fails_with "*fields*" { cpu::seconds {4243 (ngspice) R 4241 4243 99} }
+    fails_with "*integer*" { cpu::seconds {4243 (ngspice) R 4241 4243 99 0 -1 4194304 100 0 0 0 1.5e3 200 0} }
+}
+check cpu_times_line {
+    near [cpu::times "1m2.500s 0m0.500s"] 63.0 1e-9 "times"
+    fails_with "*cannot read*" { cpu::times "garbled" }
+}
+check cpu_folder {
+    lassign [cpu::folder $cases/cpu_run/spec/ramp] seconds records
+    near $seconds 60.18 1e-9 "seconds after a carriage return and in the other corner"
+    if {$records != 2} { error "$records records, expected 2" }
+    lassign [cpu::folder $cases/cpu_run/spec/noise] seconds records
+    if {$records != 0} { error "a record where none was written" }
+}
+check cpu_missing_record {
+    set missing [cpu::report $cases/cpu_run]
+    if {$missing ne "noise/tt"} { error "missing records '$missing', expected noise/tt" }
 }
 
 # Trim search on a known gain law
