@@ -41,7 +41,7 @@ topcheck: build/xschem/poisevtc.spice
 # Run the stepped ramp and show each sample
 sim: netlist
 	$(SIM) ramp --corner $(CORNER)
-	@grep -h -E '^(step|sign_level|conversion_errors|gain|linearity|buffer_gain|track_error|power)' $(RUNS).ramp/spec/ramp/$(CORNER)/run.log $(RUNS).ramp/spec/ramp/$(CORNER)/post.log
+	@grep -h -E '^(step|sign_level|conversion_errors|gain|linearity|buffer_gain|track_error|power|reference_start)' $(RUNS).ramp/spec/ramp/$(CORNER)/run.log $(RUNS).ramp/spec/ramp/$(CORNER)/post.log
 
 # Run the fixed-seed mismatch samples of the offset bench
 mc: netlist

@@ -1,14 +1,27 @@
 # Offset from two conversions
 
 source [file join [file dirname [info script]] .. tcl pulses.tcl]
+source [file join [file dirname [info script]] .. tcl operating_point.tcl]
 
 set wave [pulses::read [file join $env(SIGNOFF_DIR) offset.txt]]
 set windows [pulses::pairs $wave -track v(xdut.trk) -vinp v(vinp_src) -vinn v(vinn_src) -vdd $env(SIGNOFF_VDD)]
-if {[llength $windows] != 5} {
-    puts stderr "offset: [llength $windows] conversion windows, expected 5"
+if {[llength $windows] != 2} {
+    puts stderr "offset: [llength $windows] conversion windows, expected 2"
     exit 1
 }
-lassign [lrange $windows 3 4] zero step
+lassign $windows zero step
+
+# Check that the run started from its operating point
+if {[catch {
+    op::check_log [file join $env(SIGNOFF_DIR) run.log]
+    set error_pct [op::reference_error [pulses::column $wave time] [pulses::column $wave v(xdut.xcore.rsref)] \
+        [dict get $step start]]
+    puts [format "reference_start_error_pct = %.4f" $error_pct]
+    op::check_reference $error_pct offset
+} message]} {
+    puts stderr "offset: $message"
+    exit 1
+}
 foreach window [list $zero $step] {
     if {[dict get $window dt] eq ""} {
         puts stderr "offset: pulse missing at [format %.1f [dict get $window input_mv]] mV"

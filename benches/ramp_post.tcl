@@ -1,17 +1,30 @@
 # Ramp measurement
 
 source [file join [file dirname [info script]] .. tcl pulses.tcl]
+source [file join [file dirname [info script]] .. tcl operating_point.tcl]
 
 set vdd $env(SIGNOFF_VDD)
 set wave [pulses::read [file join $env(SIGNOFF_DIR) ramp.txt]]
 set windows [pulses::pairs $wave -track v(xdut.trk) -vinp v(vinp_src) -vinn v(vinn_src) -vdd $vdd]
 
-# Drop the settling conversions
-if {[llength $windows] < 14} {
-    puts stderr "ramp: [llength $windows] conversion windows, expected 14"
+# Drop the settling conversion
+if {[llength $windows] < 12} {
+    puts stderr "ramp: [llength $windows] conversion windows, expected 12"
     exit 1
 }
-set measured [lrange $windows 3 13]
+set measured [lrange $windows 1 11]
+
+# Check that the run started from its operating point
+if {[catch {
+    op::check_log [file join $env(SIGNOFF_DIR) run.log]
+    set error_pct [op::reference_error [pulses::column $wave time] [pulses::column $wave v(xdut.xcore.rsref)] \
+        [dict get [lindex $windows end] start]]
+    puts [format "reference_start_error_pct = %.4f" $error_pct]
+    op::check_reference $error_pct ramp
+} message]} {
+    puts stderr "ramp: $message"
+    exit 1
+}
 
 # Print each sample
 set inputs {}

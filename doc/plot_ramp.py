@@ -21,9 +21,14 @@ data = np.loadtxt(path, skiprows=1)
 column = {name: data[:, i] for i, name in enumerate(names)}
 time = column["time"] * 1e9
 
+# Take the eleven measured conversions as the last eleven of the run
+conversions = int(round(time[-1] / 500))
+measured = range(conversions - 11, conversions)
+
 # Draw one conversion at +250 mV
 figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 6))
-window = (time > 6740) & (time < 7010)
+last = 500 * (conversions - 1)
+window = (time > last + 240) & (time < last + 510)
 axes[0].plot(time[window], column["v(clk)"][window], label="clk")
 axes[0].plot(time[window], column["v(xdut.trk)"][window], label="trk")
 axes[1].plot(time[window], column["v(xdut.capp)"][window], label="capp")
@@ -53,7 +58,7 @@ def crossings(values, level, start, end):
 
 level = column["v(clk)"].max() / 2
 inputs, differences = [], []
-for k in range(3, 14):
+for k in measured:
     start, end = 500 * k + 250, 500 * (k + 1)
     rise_p = crossings(column["v(outp)"], level, start, end)
     rise_n = crossings(column["v(outn)"], level, start, end)

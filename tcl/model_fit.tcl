@@ -7,6 +7,8 @@ namespace eval fit {
     variable period 500e-9
     variable input_mv 200.0
     variable core_codes {6 25}
+    variable core_settling 1
+    variable hold 500e-9
     variable target 40.0
 }
 
@@ -114,11 +116,16 @@ proc fit::clock {} {
 # The core loads the sampler with win held low, so its capacitors start
 # from the level a conversion leaves, set by .ic, and keep what the sampler leaves. One
 # polarity is enough, because the circuit without mismatch is symmetric.
+# The run starts from the operating point, so a hold of 500 ns before the
+# track phase is enough for the buffer to sit at its settled level.
 proc fit::buffer {rest} {
     variable input_mv
+    variable hold
     set half [expr {$input_mv / 2000.0}]
+    set close [expr {$hold + 250e-9}]
     set body "vdd vdd 0 {vdd}\nven en 0 {vdd}\n"
-    append body "vclock clock_src 0 pwl(0 {vdd} 2u {vdd} 2.001u 0 2.25u 0 2.251u {vdd})\n"
+    append body ".include [file join $fit::root benches solver.sp]\n"
+    append body "vclock clock_src 0 pwl(0 {vdd} $hold {vdd} [expr {$hold + 1e-9}] 0 $close 0 [expr {$close + 1e-9}] {vdd})\n"
     append body "xclock clock_src 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1\n"
     append body "vinp sp 0 [expr {0.9 + $half}]\nvinn sn 0 [expr {0.9 - $half}]\n"
     append body "rinp sp vinp {rsource}\nrinn sn vinn {rsource}\n"
@@ -133,15 +140,18 @@ proc fit::buffer {rest} {
         append body "cw_$net $net 0 $load\n"
     }
     append body ".ic v(capp)=$rest v(capn)=$rest\n.param rsource=100\n"
-    append body ".tran 0.1n 2.4u\n.control\nrun\nlet half = v(vdd)\[0\] / 2\n"
+    append body ".tran 0.1n [expr {$close + 150e-9}] 0 {max_step}\n.control\nrun\nlet half = v(vdd)\[0\] / 2\n"
+    set before [expr {$hold - 100e-9}]
+    set middle [expr {$hold + 100e-9}]
+    append body "let before = $before\nlet middle = $middle\nlet settled = [expr {$hold - 50e-9}]\n"
     append body {
 * edges of the one track phase and of win around it
-meas tran clk_rise when v(clk)=$&half rise=1 td=1.9u
-meas tran clk_fall when v(clk)=$&half fall=1 td=2.1u
-meas tran trk_rise when v(trk)=$&half rise=1 td=1.9u
-meas tran trk_fall when v(trk)=$&half fall=1 td=2.1u
-meas tran win_fall when v(win)=$&half fall=1 td=1.9u
-meas tran win_rise when v(win)=$&half rise=1 td=2.1u
+meas tran clk_rise when v(clk)=$&half rise=1 td=$&before
+meas tran clk_fall when v(clk)=$&half fall=1 td=$&middle
+meas tran trk_rise when v(trk)=$&half rise=1 td=$&before
+meas tran trk_fall when v(trk)=$&half fall=1 td=$&middle
+meas tran win_fall when v(win)=$&half fall=1 td=$&before
+meas tran win_rise when v(win)=$&half rise=1 td=$&middle
 let trk_close_ns = 1e9*(trk_rise - clk_rise)
 let trk_open_ns = 1e9*(trk_fall - clk_fall)
 let win_rise_ns = 1e9*(win_rise - clk_fall)
@@ -155,8 +165,8 @@ echo "track_ns = $&track_ns"
 
 * buffer outputs settled before tracking, capacitors held after it
 let held = trk_fall + 5n
-meas tran bp find v(bufp) at=1.95u
-meas tran bn find v(bufn) at=1.95u
+meas tran bp find v(bufp) at=$&settled
+meas tran bn find v(bufn) at=$&settled
 meas tran cp find v(capp) at=$&held
 meas tran cn find v(capn) at=$&held
 let early = trk_fall - 50n
@@ -173,6 +183,7 @@ echo "buffer_cm_v = $&buffer_cm_v"
 .endc
 }
     set figures [spice buffer "poisevtc model fit, buffer and sampler" $body]
+    op::check_log [file join $::env(SIGNOFF_DIR) buffer.log]
     set input [expr {$input_mv / 1000.0}]
     set buffer_gain [expr {[need $figures buffer_diff_v buffer] / $input}]
     set sampled [expr {[need $figures held_diff_v buffer] / $input}]
@@ -225,14 +236,21 @@ proc fit::steps {levels} {
 #
 # The sampler output reaches the core through a 0 V source, so the charge
 # into the capacitor node is measured without the sampler's own nodes.
+#
+# The run starts from the operating point, so one settling conversion leaves
+# the capacitors where every later conversion starts from.
 proc fit::core {cm swing} {
     variable core_codes
+    variable core_settling
     variable period
-    set levels_p [list $cm $cm $cm [expr {$cm + $swing / 2.0}] [expr {$cm - $swing / 2.0}]]
-    set levels_n [list $cm $cm $cm [expr {$cm - $swing / 2.0}] [expr {$cm + $swing / 2.0}]]
+    set settle [lrepeat $core_settling $cm]
+    set levels_p [concat $settle [list [expr {$cm + $swing / 2.0}] [expr {$cm - $swing / 2.0}]]]
+    set levels_n [concat $settle [list [expr {$cm - $swing / 2.0}] [expr {$cm + $swing / 2.0}]]]
     set stop [expr {[llength $levels_p] * $period}]
+    set measured [list $core_settling [expr {$core_settling + 1}]]
 
     set body "vdd vdd 0 {vdd}\nven en 0 {vdd}\n[clock]"
+    append body ".include [file join $fit::root benches solver.sp]\n"
     foreach code $core_codes {
         set c c$code
         append body "xbias_$c en [pins $code] iref_$c ibc_$c ibota_$c ibcmfb_$c vcm_$c vdd 0 bias\n"
@@ -256,11 +274,14 @@ proc fit::core {cm swing} {
             append body "cw_${net}_$c ${net}_$c 0 $load\n"
         }
     }
-    append body ".tran 0.1n $stop\n.control\nrun\nlet half = v(vdd)\[0\] / 2\n"
+
+    # Hold the largest step at 0.5 ns, because meas integ sums the saved points
+    # by the trapezoid rule, and with the 5 ns step it read the charge 0.5% low
+    append body ".tran 0.1n $stop 0 0.5n\n.control\nrun\nlet half = v(vdd)\[0\] / 2\n"
 
     foreach code $core_codes {
         set c c$code
-        foreach k {3 4} {
+        foreach k $measured {
             set start [expr {$k * $period}]
             set window [expr {$start + $period / 2.0 - 5e-9}]
             set held [expr {$start + $period / 2.0 + 5e-9}]
@@ -282,7 +303,7 @@ proc fit::core {cm swing} {
                             }
 
             # Ramp slope over an upper and a lower band of the side that starts high
-            set side [expr {$k == 3 ? "p" : "n"}]
+            set side [expr {$k == $core_settling ? "p" : "n"}]
             set name ${c}_${side}_$k
             append body "let upper_hi = vs_$name - 0.06\nlet upper_lo = vs_$name - 0.06 - 0.4*(vs_$name - vt_$name - 0.12)\n"
             append body "let lower_hi = vt_$name + 0.06 + 0.4*(vs_$name - vt_$name - 0.12)\nlet lower_lo = vt_$name + 0.06\n"
@@ -298,8 +319,29 @@ proc fit::core {cm swing} {
             }
         }
     }
+
+    # Reference of each copy at t = 0 and at the end of the last track phase
+    set settled [expr {$stop - $period / 2.0 - 1e-9}]
+    foreach code $core_codes {
+        set c c$code
+        append body "let ref_start_$c = v(xcore_$c.rsref)\[0\]\n"
+        append body "meas tran ref_end_$c find v(xcore_$c.rsref) at=$settled\n"
+        append body "echo \"ref_start_$c = \$&ref_start_$c\"\necho \"ref_end_$c = \$&ref_end_$c\"\n"
+    }
     append body ".endc\n"
-    return [spice core "poisevtc model fit, core at two codes" $body]
+    set figures [spice core "poisevtc model fit, core at two codes" $body]
+
+    # Check that the run started from its operating point
+    op::check_log [file join $::env(SIGNOFF_DIR) core.log]
+    set worst 0.0
+    foreach code $core_codes {
+        set error [op::reference_error [list 0 $settled] \
+            [list [need $figures ref_start_c$code core] [need $figures ref_end_c$code core]] $settled]
+        op::check_reference $error "core run at code $code"
+        set worst [expr {max($worst, $error)}]
+    }
+    dict set figures reference_start_error_pct $worst
+    return $figures
 }
 
 # Ramp time from a start level to the trip, the sink's current rising by
@@ -331,13 +373,16 @@ proc fit::current {capacitance lambda over_high over_low difference} {
 # is referred to that level, and the delay takes up what moves with the code.
 proc fit::core_parameters {figures bias} {
     variable core_codes
+    variable core_settling
+    set first $core_settling
+    set second [expr {$core_settling + 1}]
     set base [dict get $bias base]
     set result [dict create]
     set units {}
     set lambdas {}
     foreach side {p n} {
-        set high [expr {$side eq "p" ? 3 : 4}]
-        set low [expr {$side eq "p" ? 4 : 3}]
+        set high [expr {$side eq "p" ? $first : $second}]
+        set low [expr {$side eq "p" ? $second : $first}]
 
         # Take the charge into the node between the two levels
         set caps {}
@@ -369,8 +414,8 @@ proc fit::core_parameters {figures bias} {
 
     # Solve each side's current at each code, then its delay beyond the ramp
     foreach side {p n} {
-        set high [expr {$side eq "p" ? 3 : 4}]
-        set low [expr {$side eq "p" ? 4 : 3}]
+        set high [expr {$side eq "p" ? $first : $second}]
+        set low [expr {$side eq "p" ? $second : $first}]
         set cap [dict get $result cap_$side]
         set trip [dict get $result trip_$side]
         set delays {}
@@ -398,7 +443,7 @@ proc fit::core_parameters {figures bias} {
     set rests {}
     foreach code $core_codes {
         foreach side {p n} {
-            foreach k {3 4} {
+            foreach k [list $first $second] {
                 lappend rests [need $figures v0_c${code}_${side}_$k core]
             }
         }
@@ -513,6 +558,7 @@ proc fit::main {} {
 
     set core_figures [core [expr {0.65 * $vdd}] [expr {0.93 * 2.0 * $input_mv / 1000.0}]]
     set core [core_parameters $core_figures $bias]
+    puts [format "core_reference_start_error_pct = %.4f" [dict get $core_figures reference_start_error_pct]]
     set buffer [buffer [dict get $core rest]]
 
     # Write the parameters where the model's runner and the records find them
@@ -566,7 +612,11 @@ proc fit::main {} {
     puts "model_code = $code"
 
     # Compare with the whole macro on transistors at that code
-    set windows [trim::simulate transistors $code [list 0 0 0 $input_mv [expr {-$input_mv}]]]
+    #
+    # The run starts from the operating point, so one settling conversion
+    # leaves the capacitors where every later conversion starts from.
+    set windows [trim::simulate transistors $code [list 0 $input_mv [expr {-$input_mv}]] 1]
+    puts [format "reference_start_error_pct = %.4f" $trim::reference_error]
     set measured [trim::gain $windows]
     set model [lindex $gains $code]
     set error [expr {100.0 * ($model - $measured) / $measured}]

@@ -1,6 +1,7 @@
 # Production gain trim
 
 source [file join [file dirname [file normalize [info script]]] pulses.tcl]
+source [file join [file dirname [file normalize [info script]]] operating_point.tcl]
 
 namespace eval trim {
     variable target 40.0
@@ -11,6 +12,7 @@ namespace eval trim {
     variable period 500e-9
     variable common_mode 0.9
     variable params [dict create]
+    variable reference_error ""
 }
 
 # Gain in ps/mV from the measured conversions, refusing a bad measurement
@@ -98,10 +100,18 @@ proc trim::pwl {steps sign} {
 }
 
 # Simulate the macro at one code over a list of steps
-proc trim::simulate {name code steps} {
+#
+# The first conversions are dropped, as many as the procedure's settling
+# conversions unless discard names another count.
+proc trim::simulate {name code steps {discard ""}} {
     variable period
     variable params
+    variable settling
+    variable reference_error
     global env
+    if {$discard eq ""} {
+        set discard [llength $settling]
+    }
     set root [pwd]
     set folder $env(SIGNOFF_DIR)
     set deck [file join $folder $name.sp]
@@ -113,6 +123,7 @@ proc trim::simulate {name code steps} {
     puts $channel ".include $env(SIGNOFF_NETLIST)"
     puts $channel ".include [file join $root spice poisevtc.spice]"
     puts $channel ".include [file join $root benches harness.sp]"
+    puts $channel ".include [file join $root benches solver.sp]"
 
     # Write the run's own parameters after the harness, because the last .param wins
     dict for {key value} $params {
@@ -121,15 +132,15 @@ proc trim::simulate {name code steps} {
     puts $channel ".param trim_code=$code"
     puts $channel "vinp vinp_src 0 pwl([pwl $steps 1])"
     puts $channel "vinn vinn_src 0 pwl([pwl $steps -1])"
-    puts $channel ".save v(clk) v(xdut.trk) v(vinp_src) v(vinn_src) v(outp) v(outn) v(sign)"
-    puts $channel ".tran 0.1n $stop"
+    puts $channel ".save v(clk) v(xdut.trk) v(vinp_src) v(vinn_src) v(outp) v(outn) v(sign) v(xdut.xcore.rsref)"
+    puts $channel ".tran 0.1n $stop 0 {max_step}"
     puts $channel ".control"
     puts $channel "set num_threads=1"
     puts $channel "set wr_singlescale"
     puts $channel "set wr_vecnames"
     puts $channel "option numdgt=7"
     puts $channel "run"
-    puts $channel "wrdata $name.txt v(clk) v(xdut.trk) v(vinp_src) v(vinn_src) v(outp) v(outn) v(sign)"
+    puts $channel "wrdata $name.txt v(clk) v(xdut.trk) v(vinp_src) v(vinn_src) v(outp) v(outn) v(sign) v(xdut.xcore.rsref)"
     puts $channel ".endc"
     puts $channel ".end"
     close $channel
@@ -148,12 +159,18 @@ proc trim::simulate {name code steps} {
         error "trim: ngspice failed at code $code ($found), see $log"
     }
 
-    set windows [pulses::pairs [pulses::read $wave] -track v(xdut.trk) -vinp v(vinp_src) -vinn v(vinn_src) -vdd $env(SIGNOFF_VDD)]
-    set settling [llength $trim::settling]
+    set data [pulses::read $wave]
+    set windows [pulses::pairs $data -track v(xdut.trk) -vinp v(vinp_src) -vinn v(vinn_src) -vdd $env(SIGNOFF_VDD)]
     if {[llength $windows] != [llength $steps]} {
         error "trim: [llength $windows] conversions at code $code, expected [llength $steps]"
     }
-    return [lrange $windows $settling end]
+
+    # Check that the run started from its operating point
+    op::check_log $log
+    set reference_error [op::reference_error [pulses::column $data time] [pulses::column $data v(xdut.xcore.rsref)] \
+        [dict get [lindex $windows end] start]]
+    op::check_reference $reference_error "trim run $name at code $code"
+    return [lrange $windows $discard end]
 }
 
 # Gain at one code from plus and minus 200 mV

@@ -3,6 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl pulses.tcl]
+source [file join $here .. tcl operating_point.tcl]
 source [file join $here .. tcl trim.tcl]
 source [file join $here .. tcl model_records.tcl]
 source [file join $here .. tcl topcheck.tcl]
@@ -166,6 +167,38 @@ check trim_gain_from_pair {
     near [trim::gain [list [dict create input_mv 200.0 dt 8e-9] [dict create input_mv -200.0 dt -8e-9]]] 40.0 1e-9 "gain"
     fails_with "*missing pulse*" { trim::gain [list [dict create input_mv 200.0 dt ""] [dict create input_mv -200.0 dt -8e-9]] }
     fails_with "*wrong sign*" { trim::gain [list [dict create input_mv 200.0 dt -8e-9] [dict create input_mv -200.0 dt 8e-9]] }
+}
+
+# Operating point checks
+check op_log_found {
+    op::check_log $cases/op_found.log
+}
+check op_log_transient_op {
+    fails_with "*no operating point was found*Transient op started*" { op::check_log $cases/op_transient.log }
+}
+check op_log_truncated {
+    fails_with "*no initial transient solution*" { op::check_log $cases/op_truncated.log }
+}
+check op_log_absent {
+    fails_with "*cannot read*" { op::check_log $cases/no_such.log }
+}
+check op_reference_known_answer {
+    set times {0 1e-6 2e-6 3e-6}
+    near [op::reference_error $times {0.2 0.2001 0.2002 0.2003} 2e-6] [expr {100.0 * (1.0 - 0.2 / 0.2002)}] 1e-9 "error below"
+    near [op::reference_error $times {0.2002 0.2001 0.2 0.2} 2.5e-6] 0.1 1e-9 "error above"
+    near [op::reference_error $times {0.2 0.2 0.2004 0.2004} 1.5e-6] [expr {100.0 * (1.0 - 0.2 / 0.2002)}] 1e-9 "error at an interpolated time"
+}
+check op_reference_limit {
+    op::check_reference 0.019 ramp
+    fails_with "*ramp*0.0210% off*did not converge*" { op::check_reference 0.021 ramp }
+}
+check op_reference_bias_off {
+    fails_with "*bias is off*" { op::reference_error {0 1e-6} {0.2 0.0} 1e-6 }
+}
+check op_reference_garbled {
+    fails_with "*3 values for 2 times*" { op::reference_error {0 1e-6} {0.2 0.2 0.2} 1e-6 }
+    fails_with "*starts at 1e-9 s*" { op::reference_error {1e-9 1e-6} {0.2 0.2} 1e-6 }
+    fails_with "*beyond the waveform*" { op::reference_error {0 1e-6} {0.2 0.2} 2e-6 }
 }
 
 # Drawn top level against the deck
