@@ -116,5 +116,8 @@ echo "icmfb_ua = $&icmfb_ua"
 echo "settle_err_pct = $&err"
 echo "settle_err_n_pct = $&errn"
 wrdata step.txt v(outp_t) v(outn_t) v(capp_t) v(capn_t)
+
+* Print the run's CPU time for the CI budget
+shell cat /proc/$$/stat
 .endc
 .end

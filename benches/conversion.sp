@@ -18,5 +18,8 @@ set wr_vecnames
 option numdgt=7
 run
 wrdata conversion.txt v(clk) v(xdut.trk) v(xdut.win) v(xdut.capp) v(xdut.capn) v(xdut.xcore.detp) v(xdut.xcore.detn) v(xdut.donep) v(xdut.donen) v(outp) v(outn) v(sign) v(vinp_src) v(vinn_src)
+
+* Print the run's CPU time for the CI budget
+shell cat /proc/$$/stat
 .endc
 .end

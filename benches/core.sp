@@ -236,6 +236,9 @@ end
 echo "track_err_mv = $&track_err_mv"
 echo "icore_ua = $&icore_ua"
 echo "missing_pulses = $&missing"
+
+* Print the run's CPU time for the CI budget
+shell cat /proc/$$/stat
 .endc
 
 .end

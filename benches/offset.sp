@@ -20,5 +20,8 @@ set wr_vecnames
 option numdgt=7
 run
 wrdata offset.txt v(clk) v(xdut.trk) v(vinp_src) v(vinn_src) v(outp) v(outn) v(sign) v(xdut.xcore.rsref)
+
+* Print the run's CPU time for the CI budget
+shell cat /proc/$$/stat
 .endc
 .end

@@ -31,5 +31,8 @@ let power = -supply_avg * supply_volts * 1e6
 echo "power_uw = $&power"
 
 wrdata ramp.txt v(clk) v(xdut.trk) v(vinp_src) v(vinn_src) v(outp) v(outn) v(sign) v(xdut.bufp) v(xdut.bufn) v(xdut.capp) v(xdut.capn) v(xdut.xcore.rsref)
+
+* Print the run's CPU time for the CI budget
+shell cat /proc/$$/stat
 .endc
 .end

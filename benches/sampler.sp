@@ -70,6 +70,9 @@ let qinj_n_mv = (heldn - holdn)*1000
 echo "qinj_mv = $&qinj_mv"
 echo "qinj_n_mv = $&qinj_n_mv"
 wrdata sampler_wave.txt v(capp) v(xsamp.midp) v(trk) v(trkb)
+
+* Print the run's CPU time for the CI budget
+shell cat /proc/$$/stat
 .endc
 
 .end

@@ -40,7 +40,13 @@ proc fit::spice {name title body} {
     puts $channel $title
     puts $channel ".include $env(SIGNOFF_HEADER)"
     puts $channel ".include $env(SIGNOFF_NETLIST)"
-    puts $channel $body
+
+    # End the control section with the run's CPU record
+    set last [string last ".endc" $body]
+    if {$last < 0} {
+        error "model_fit: the $name deck has no control section"
+    }
+    puts $channel [string replace $body $last $last+4 "shell cat /proc/\$\$/stat\n.endc"]
     puts $channel ".end"
     close $channel
 

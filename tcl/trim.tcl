@@ -141,6 +141,7 @@ proc trim::simulate {name code steps {discard ""}} {
     puts $channel "option numdgt=7"
     puts $channel "run"
     puts $channel "wrdata $name.txt v(clk) v(xdut.trk) v(vinp_src) v(vinn_src) v(outp) v(outn) v(sign) v(xdut.xcore.rsref)"
+    puts $channel {shell cat /proc/$$/stat}
     puts $channel ".endc"
     puts $channel ".end"
     close $channel
