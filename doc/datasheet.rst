@@ -147,10 +147,10 @@ value at every corner. The trim pins are static: change them only with en low
 or before three discarded conversions.
 
 With en low the macro draws 0.014 uA at tt, 0.17 uA at ss and 0.49 uA at ff
-(``startup`` bench, CI run of commit 0b197c0, core extracted). The ``startup``
+(``enable`` bench, CI run of commit 976bb17, core extracted). The ``enable``
 bench takes en low in the middle of a conversion for 2 us, and the fourth
-conversion after en rises again is within 0.15% of its settled time difference
-(same run).
+conversion after en rises again is within 0.22% of its settled time difference
+and 0.15% of its settled sink current (same run).
 
 The gain is trimmed at test with tcl/trim.tcl. It applies plus and minus
 200 mV, measures the time difference of each conversion after three discarded
@@ -166,7 +166,7 @@ capacitance. ff is 1.98 V and 85 C with low resistance and capacitance. The
 source column says whether a figure comes from the model, from every block on
 its schematic, or from the transistors with the extracted core ("core
 extracted"). Unless a row names another run, the figure comes from the CI run
-of commit 0b197c0 in a clean clone (``.ci/run``, which runs
+of commit 976bb17 in a clean clone (``.ci/run``, which runs
 ``signoff run signoff/poisevtc.toml``). Rows that name commit ac41715 or
 c8fda46 ran before the sampler's series resistors went from 15 to 10.6 kOhm
 and the bias pair and line mirror were cascoded, and were not run again.
@@ -183,22 +183,22 @@ and the bias pair and line mirror were cascoded, and were not run again.
      - Source and run
    * - Gain after trim, ps/mV
      - 38.8 to 41.2
-     - 39.84 (code 12)
+     - 39.85 (code 12)
      - 40.38 (code 25)
      - 39.35 (code 3)
      - core extracted, ``trim``
    * - Linearity after trim, largest deviation from the best-fit line over
        plus and minus 250 mV, % of span (11 steps)
      - 1 (stretch 0.3)
-     - 0.028
-     - 0.141
-     - 0.018
+     - 0.027
+     - 0.154
+     - 0.019
      - core extracted, ``trim``
    * - Gain before trim (code 12), ps/mV
      - 34 to 46 (stretch)
-     - 39.85
+     - 39.84
      - 54.71
-     - 29.53
+     - 29.52
      - core extracted, ``trim``
    * - Input-referred noise, uV rms, estimate from ``.noise``
      - 300
@@ -215,7 +215,7 @@ and the bias pair and line mirror were cascoded, and were not run again.
        commit c8fda46
    * - Offset sigma, 30 fixed seeds, mV
      - 8
-     - 4.20
+     - 4.18
      -
      -
      - core extracted, ``offset``
@@ -246,12 +246,27 @@ and the bias pair and line mirror were cascoded, and were not run again.
      - 79.2, 61.5
      - schematic, ``stability``
    * - Reference after start-up against a forced start (1 us and 100 us
-       supply ramps, en step, whole-macro re-enable)
+       supply ramps, en step)
      - 0.98 to 1.02
-     - 1.000 to 1.0001
-     - 1.000 to 1.0002
-     - 1.000 to 1.0001
-     - core extracted, ``startup``
+     - 1.000
+     - 1.000
+     - 1.000
+     - schematic (bias), ``startup``
+   * - Reference after a whole-macro re-enable against its value before
+       en fell (a row of this design)
+     - 0.98 to 1.02
+     - 1.0001
+     - 1.0000
+     - 1.0003
+     - core extracted, ``enable``
+   * - Fourth conversion after a whole-macro re-enable, larger of its time
+       difference and sink current errors against settled, % (a row of
+       this design)
+     - 0.5
+     - 0.147
+     - 0.219
+     - 0.055
+     - core extracted, ``enable``
    * - Reference error when the fourth conversion after power-up, en or a
        trim change starts, %
      - 0.2
@@ -268,8 +283,8 @@ and the bias pair and line mirror were cascoded, and were not run again.
    * - Model gain against the transistors at the model's trim code, %
      - 2
      - 0.17 (code 12)
-     - 0.46 (code 25)
-     - 0.03 (code 3)
+     - 0.42 (code 25)
+     - 0.02 (code 3)
      - model and core extracted, ``model``
 
 The noise is an estimate. ngspice has no periodic noise analysis, so the
@@ -546,7 +561,8 @@ Before the pair and the line mirror of the bias were cascoded, their drains
 followed vdd and the gain moved +2.02% and -1.82% (``make sensitivity``,
 commit 1a9c1aa). The trim DAC's unit current now moves 0.27% at tt, 0.37% at
 ss and 0.39% at ff from 1.62 to 1.98 V (``signoff sim signoff/poisevtc.toml biasdc --corner C
---at vdd=1.62,1.98``, bias schematic, commit 0b197c0).
+--at vdd=1.62,1.98``, bias schematic, commit 0b197c0, when biasdc held the
+32-code array that the ``dac`` bench runs now).
 
 Behavioural model
 -----------------
@@ -560,7 +576,8 @@ conversions. tcl/model_fit.tcl takes its parameters from block runs at the same
 corner:
 
 * the bias at every code, loaded like the core's reference, gives the line
-  I = Iu (Nb + code) of the trim DAC,
+  I = Iu (Nb + code) of the trim DAC (the same array that the ``dac`` bench
+  judges),
 * the core at codes 6 and 25, each with its own bias, sampler, clock generator
   and arbiter, fed from stiff buffer outputs, gives the capacitance (from the
   charge into each capacitor between two levels), the sink current at each code
@@ -577,7 +594,7 @@ way the trim procedure measures, so the difference is the model's gain error.
 same bench at every corner. Use the parameter files that the fit leaves in
 build/model/CORNER to simulate the macro in a system bench.
 
-.. list-table:: Fitted parameters (``model`` bench, CI run of commit 0b197c0)
+.. list-table:: Fitted parameters (``model`` bench, CI run of commit 976bb17)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -586,12 +603,12 @@ build/model/CORNER to simulate the macro in a system bench.
      - ss
      - ff
    * - Buffer gain A, settled through the sampler
-     - 0.9112
-     - 0.9136
+     - 0.9111
+     - 0.9137
      - 0.9038
    * - Settling time constant while tracking, ns
-     - 41.4
-     - 36.8
+     - 41.2
+     - 36.9
      - 41.9
    * - Capacitance a side, pF
      - 2.229
@@ -599,8 +616,8 @@ build/model/CORNER to simulate the macro in a system bench.
      - 1.985
    * - Sink unit Iu, uA, and base Nb, units
      - 1.315, 24.01
-     - 1.089, 24.02
-     - 1.627, 24.01
+     - 1.088, 24.02
+     - 1.626, 24.01
    * - Sink rise with level, per V
      - 0.206
      - 0.144
@@ -631,16 +648,18 @@ Use it for gain, timing and sign, and the transistor figures for linearity,
 offset and noise.
 
 A planted slip in the trim DAC's wiring (half of the bit-4 units on the bit-3
-line) moves the model's DAC line, and the model then misses the transistors by
-20.6% at tt, 4.9% at ss and 9.9% at ff, so the ``model_agreement`` row fails
-(``dac_units_on_wrong_bit``, CI run of commit 0b197c0).
+line) moves the model's DAC line, and the model then missed the transistors by
+20.6% at tt, 4.9% at ss and 9.9% at ff (``dac_units_on_wrong_bit``, CI run of
+commit 0b197c0). CI now catches it on the ``dac`` bench, whose ``dac_line``
+row reads 15.87 to 15.96 LSB under the slip against a limit of 0.5 (CI run of
+commit 976bb17).
 
 Layout
 ------
 
 The drawn core is 128 um wide and 147 um tall. It passes the kit's KLayout DRC
 deck and Magic's full rules with no violation, and LVS matches 117 devices and
-10 ports (CI run of commit c8fda46, ``signoff run signoff/vtc_core.toml``).
+10 ports (CI run of commit 976bb17, ``signoff run signoff/vtc_core.toml``).
 
 .. image:: vtc_core_layout.png
    :width: 360
@@ -650,8 +669,8 @@ Open items
 
 One figure is not met, the stretch row for the gain before trim, and it stands
 in signoff/pending with its best figure. At code 12 the gain is 54.71 ps/mV at
-ss and 29.53 ps/mV at ff (``trim`` bench, core extracted, CI run of commit
-0b197c0), against 34 to 46 ps/mV. The trim covers it. The MIM capacitor and every kit
+ss and 29.52 ps/mV at ff (``trim`` bench, core extracted, CI run of commit
+976bb17), against 34 to 46 ps/mV. The trim covers it. The MIM capacitor and every kit
 resistor spread the same way, so a reference set by a resistor alone cannot
 meet the row. A share of the reference that follows Vgs/R met it in a trial
 netlist (40.18, 44.72 and 34.62 ps/mV at tt, ss and ff), and the design

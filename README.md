@@ -29,34 +29,46 @@ The time difference is t(outp) minus t(outn). The first three conversions after 
 
 ## Results
 
-tt is 1.8 V and 27 C, ss is 1.62 V, -40 C with high resistance and capacitance, ff is 1.98 V, 85 C with low resistance and capacitance. Unless a row says otherwise, the figures come from the CI run of commit 0b197c0 in a clean clone (`.ci/run`, which calls `make test` and so `signoff run signoff/poisevtc.toml`). In that configuration vtc_core is its extracted layout and every other block its schematic ("core extracted" below). "Schematic" means every block from its schematic. The noise figures are estimates from `.noise`, because ngspice has no periodic noise analysis for this clocked circuit.
+tt is 1.8 V and 27 C, ss is 1.62 V, -40 C with high resistance and capacitance, ff is 1.98 V, 85 C with low resistance and capacitance. Unless a row says otherwise, the figures come from the CI run of commit 976bb17 in a clean clone (`.ci/run`, which calls `make test` and so `signoff run signoff/poisevtc.toml`). In that configuration vtc_core is its extracted layout and every other block its schematic ("core extracted" below). "Schematic" means every block from its schematic. The noise figures are estimates from `.noise`, because ngspice has no periodic noise analysis for this clocked circuit.
 
 | Figure | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
 | Conversion errors on the 11-step ramp (`ramp`) | 0 | 0 | 0 | 0 | core extracted | met |
-| Gain after trim, ps/mV (`trim`) | 38.8 to 41.2 | 39.84 (code 12) | 40.38 (code 25) | 39.35 (code 3) | core extracted | met |
-| Linearity after trim, % of span (`trim`) | 1.0 (stretch 0.3) | 0.028 | 0.141 | 0.018 | core extracted | met, stretch met |
-| Gain at the default code 12, ps/mV (`trim`) | 34 to 46 (stretch) | 39.85 | 54.71 | 29.53 | core extracted | stretch missed |
+| Gain after trim, ps/mV (`trim`) | 38.8 to 41.2 | 39.85 (code 12) | 40.38 (code 25) | 39.35 (code 3) | core extracted | met |
+| Linearity after trim, % of span (`trim`) | 1.0 (stretch 0.3) | 0.027 | 0.154 | 0.019 | core extracted | met, stretch met |
+| Gain at the default code 12, ps/mV (`trim`) | 34 to 46 (stretch) | 39.84 | 54.71 | 29.52 | core extracted | stretch missed |
 | Input-referred noise, uV rms, estimate (`noise`) | 300 | 249.5 | 226.6 | 275.6 | core extracted | met |
 | The same on the schematic (`signoff sim signoff/poisevtc.toml noise --corner tt,ss,ff --schematic`, commit c8fda46, before the 10.6 kOhm sampler resistors) | 300 | 237.4 | 224.0 | 262.9 | schematic | met |
-| Offset sigma, 30 fixed seeds, mV (`offset`) | 8 | 4.20 | | | core extracted | met |
+| Offset sigma, 30 fixed seeds, mV (`offset`) | 8 | 4.18 | | | core extracted | met |
 | The same on the schematic (`signoff sim signoff/poisevtc.toml offset --corner tt --schematic`, commit ac41715, before the bias cascodes) | 8 | 3.65 | | | schematic | met |
 | Differential loop phase margin, deg, sampler closed and open (`stability`) | 55 | 87.6, 63.7 | 88.4, 62.7 | 86.6, 64.4 | schematic | met |
 | Common-mode loop phase margin, deg, sampler closed and open (`stability`) | 55 | 83.5, 65.8 | 88.5, 70.5 | 79.2, 61.5 | schematic | met |
-| Reference after start-up over a forced start: 1 us ramp, 100 us ramp, en step, whole-macro re-enable (`startup`) | 0.98 to 1.02 | 1.000 to 1.0001 | 1.000 to 1.0002 | 1.000 to 1.0001 | core extracted | met |
+| Reference after start-up over a forced start: 1 us ramp, 100 us ramp, en step (`startup`) | 0.98 to 1.02 | 1.000 | 1.000 | 1.000 | schematic (bias) | met |
+| Reference after a whole-macro re-enable over its value before (`reenable`, a row of this design) | 0.98 to 1.02 | 1.0001 | 1.0000 | 1.0003 | core extracted | met |
 | Reference error of the fourth conversion after power-up, en or a trim change, % (`warmup`, a row of this design) | 0.2 | 0.076 | 0.073 | 0.149 | schematic (bias) | met |
-| Fourth conversion after a whole-macro en toggle: time difference and sink current against settled, % (`startup`) | | -0.050, 0.147 | -0.146, -0.057 | -0.067, -0.021 | core extracted | |
-| Supply current with en low, uA (`startup`) | | 0.014 | 0.17 | 0.49 | core extracted | |
+| Fourth conversion after a whole-macro en toggle, the larger of its time difference and sink current errors against settled, % (`reenable_fourth_conversion`, a row of this design) | 0.5 | 0.147 | 0.219 | 0.055 | core extracted | met |
+| The same, time difference and sink current errors, % (`enable`) | | -0.073, 0.147 | -0.219, -0.053 | -0.055, -0.020 | core extracted | |
+| Supply current with en low, uA (`enable`) | | 0.014 | 0.17 | 0.49 | core extracted | |
+| Arbiter decision errors at plus and minus 1 ns, 100 ps, 10 ps and 2 ps and a tie (`arbiter_decision`, a row of this design) | 0 | 0 | 0 | 0 | schematic (clockgen, arbiter) | met |
+| Largest step of the trim DAC line against its end-point line, LSB (`dac_line`, a row of this design) | 0.5 | 0.008 | 0.014 | 0.005 | schematic (bias) | met |
 | Power while converting at code 12, uW (`ramp`) | 500 at tt | 467.0 | 336.6 | 620.8 | core extracted | met at tt |
 | Buffer closed-loop gain (`ramp`) | | 0.904 | 0.910 | 0.896 | core extracted | |
 | Capacitor at the core's input, pF (`noise`) | | 2.32 | 2.49 | 2.16 | core extracted | |
-| Model gain against the transistors at the model's trim code, % (`model`) | 2 | 0.17 (code 12) | 0.46 (code 25) | 0.03 (code 3) | model and core extracted | met |
+| Model gain against the transistors at the model's trim code, % (`model`) | 2 | 0.17 (code 12) | 0.42 (code 25) | 0.02 (code 3) | model and core extracted | met |
 
 The noise estimate is the root sum of four terms, each referred to the input through the buffer gain: the buffer and fbnet sampled with kT/C (167 uV at tt), the two detectors at their trip (45 uV), each sink's own current noise integrated over its ramp (128 uV), and the current common to both sinks integrated between the two trips at +250 mV (107 uV). The front-end term rose from 142 uV when the sampler's series resistors went from 15 to 10.6 kOhm to settle the track error. The last two include the flicker noise of the sinks, their reference and the trim DAC from 1 kHz.
 
 The power at tt rose with the bias's warm-up fix, which added a 13 uA line driver and a dump that carries the trim bits that are off: 406 uW in an earlier ramp run on the schematic before it, 453 uW with it (core extracted, DAC units 4 um wide), and 467 uW once the DAC units were widened to 4.35 um to centre the trim range. ff is not judged for power; it reaches 621 uW there.
 
-Three planted faults are [[fault]] entries, each a patch in tests/faults that a test applies to a copy: `sign_from_wrong_grant` takes the sign from the wrong side's grant in the arbiter and is caught by the `function` row, `capacitor_unit_on_wrong_side` wires one capacitor unit of capp to capn in layout/vtc_core.tcl and is caught by LVS, and `dac_units_on_wrong_bit` runs the bit-3 drain line of the trim DAC into half of the bit-4 row in xschem/bias.sch, so bit 3 weighs 16 units and bit 4 weighs 8. The model's DAC line then misses the transistors by 20.6% at tt, 4.9% at ss and 9.9% at ff, and the `model_agreement` row catches it. All three were caught in the CI runs of commits 0b197c0 and 4e630a4, and the first two also in that of c8fda46.
+Three planted faults are [[fault]] entries, each a patch in tests/faults that a test applies to a copy, and each is aimed at a short bench:
+
+| Fault | Slip | Caught by | Figure under the fault (CI of commit 976bb17) |
+|---|---|---|---|
+| `sign_from_wrong_grant` | The arbiter's sign taken from the wrong side's grant | `arbiter_decision` on the `logic` bench | 8 decision errors at every corner, against 0 |
+| `dac_units_on_wrong_bit` | The bit-3 drain line of the trim DAC run into half of the bit-4 row in xschem/bias.sch, so bit 3 weighs 16 units and bit 4 weighs 8 | `dac_line` on the `dac` bench | 15.87 to 15.96 LSB, against 0.5 |
+| `capacitor_unit_on_wrong_side` | One capacitor unit of capp wired to capn in layout/vtc_core.tcl | LVS of vtc_core | capp has three units and capn five |
+
+The DAC fault moves the model. The `dac` bench runs the same 32-code bias array (benches/bias_codes.sp) that the `model` bench fits its I(code) to, and with this fault the model's DAC line missed the transistors by 20.6% at tt, 4.9% at ss and 9.9% at ff (CI of commit 0b197c0, when the `model_agreement` row caught it). The `function` rows still judge the whole macro's sign on the ramp.
 
 ![Time difference against the input at tt](doc/ramp_transfer.png)
 
@@ -64,7 +76,7 @@ Three planted faults are [[fault]] entries, each a patch in tests/faults that a 
 
 Both plots come from the `ramp` bench at tt in the CI run of commit c8fda46 (core extracted), drawn by doc/plot_ramp.py from its waveform file.
 
-The [datasheet](doc/datasheet.rst) gives every figure with its source and run, with the gain drift across temperature after a 27 C trim, the gain against every trim code, the sensitivities and the model's parameters. Open items stand in [signoff/pending](signoff/pending) with their reason: the untrimmed gain spread, a stretch row whose best figure and three design attempts are in [doc/failures.rst](doc/failures.rst), the architecture's track-phase figures, which the 10.6 kOhm sampler resistors have overtaken, and the CI time of 59 minutes against the 30 that the specification aims at. The crossings of the specification's ranges, the sample after a full-scale jump and the runs for each design-review fault are recorded in doc/design_review.rst with the commands that made them.
+The [datasheet](doc/datasheet.rst) gives every figure with its source and run, with the gain drift across temperature after a 27 C trim, the gain against every trim code, the sensitivities and the model's parameters. Open items stand in [signoff/pending](signoff/pending) with their reason: the untrimmed gain spread, a stretch row whose best figure and three design attempts are in [doc/failures.rst](doc/failures.rst), and the architecture's track-phase figures, which the 10.6 kOhm sampler resistors have overtaken. The crossings of the specification's ranges, the sample after a full-scale jump and the runs for each design-review fault are recorded in doc/design_review.rst with the commands that made them.
 
 ## Layout
 
@@ -78,10 +90,10 @@ The enable inverter sits at the outer end of the positive logic row. Its output 
 | LVS against build/xschem/vtc_core.spice | 117 devices and 10 ports match |
 | Wiring capacitance to ground of capp and capn (`make layout`) | 82.13 fF and 82.16 fF |
 
-| Linearity of the core alone, extracted, over the capacitor voltages of plus and minus 250 mV at the macro input (`core`) | 0.041% at tt, 0.074% at ff, at most 1% |
+| Linearity of the core alone, extracted, over the capacitor voltages of plus and minus 250 mV at the macro input (`core`) | 0.040% at tt, 0.045% at ss, 0.074% at ff, at most 1% |
 | Planted layout fault (one capacitor unit wired to the other side) | caught by LVS |
 
-The rows come from the CI run of commit c8fda46, `make layout` and then `signoff run signoff/vtc_core.toml`, which ended SIGNOFF PASS.
+The rows come from the CI run of commit 976bb17, `make layout` and then `signoff run signoff/vtc_core.toml`, which ended SIGNOFF PASS.
 
 ![vtc_core layout](doc/vtc_core_layout.png)
 
@@ -102,7 +114,7 @@ You need these on the machine:
 | The sky130A PDK under $PDK_ROOT | Devices, models and standard cells |
 | Python 3 with matplotlib, and a Python with the klayout module | doc/plot_ramp.py and doc/plot_layout.py, which draw the README's pictures; the tests do not use them |
 
-signoff runs ngspice with `set ngbehavior=hsa`, which the kit's models need. A bench deck run by hand without it gave a sink ramp near 10% steeper at tt, so put that line in a `.spiceinit` beside such a deck. The benches run at `reltol=1e-4` with gear integration. In the ramp at tt (schematic, 2 us runs made by hand with hsa), the capacitor slope agreed within 0.01% at 1e-4, 1e-5 and 1e-6, and an absolute detector crossing within 9 ps.
+signoff runs ngspice with `set ngbehavior=hsa`, which the kit's models need. A bench deck run by hand without it gave a sink ramp near 10% steeper at tt, so put that line in a `.spiceinit` beside such a deck. signoff runs every simulation at `reltol=1e-4` with gear integration. The whole-macro transients (`ramp`, `offset`, `trim`, the `model` bench's runs, `conversion` and `settling`) also include benches/solver.sp, which sets KLU, reltol 1e-5, trtol 3 and a 5 ns largest step. That holds every time difference of the ramp within 2 ps of a run at reltol 1e-6 and a 0.1 ns step at tt, ss and ff, at near twice the speed of the 0.1 ns runs that the benches made before. Keep KLU out of `.noise` decks, which it breaks. The comparison is recorded in doc/design_review.rst. The `ramp`, `offset` and `model` benches start from the operating point and discard one conversion or none, and tcl/operating_point.tcl fails such a run when ngspice did not find its operating point or the reference at t = 0 is more than 0.02% off its settled value.
 
 ## Getting started
 
@@ -121,7 +133,27 @@ To run the tests (the netlists, the top-level check, `make layout`, the Tcl test
 make test
 ```
 
-CI runs the same command from `.ci/run`, after printing signoff/pending. A whole CI run of commit 0b197c0 in a clean clone with an empty HOME and the shared lock beside it took 3527 s on 8 cores (3263 s for commit 4e630a4) and ended SIGNOFF PASS for both poisevtc and vtc_core, with all three planted faults caught. That is over the 30 minutes the specification aims at: the trim search at ss (near 20 minutes), the `model` bench (near 12 minutes a corner under load) and its planted fault, which reruns it at every corner (797 s for both circuit faults), set the length, and a machine with fewer cores takes longer. The earlier run of commit c8fda46, which the results table cites, took 2349 s before the model bench was added.
+CI runs the same command from `.ci/run`, after printing signoff/pending, and ends by printing the CPU time (user and system of every process) and the elapsed time of the whole run. `make test` prints the CPU seconds of each configuration and of each bench's ngspice runs, which every deck records at its end from /proc. The CI run of commit 976bb17 in a clean clone with an empty HOME and the shared lock beside it took 5541 CPU seconds (92.4 minutes) and 851 s of elapsed time on 8 cores, and ended SIGNOFF PASS for both poisevtc and vtc_core with every planted fault caught. The budget is 120 CPU minutes (aim 100), so that a machine with 2 cores finishes within CI's 120 minutes, and 20 minutes on 8 cores.
+
+| Bench or configuration | Rows | ngspice CPU s at tt, ss, ff (CI of commit 976bb17) |
+|---|---|---|
+| `trim` | gain_trimmed, linearity, both stretch rows | 529, 578, 593 |
+| `offset` | offset (30 samples at tt) | 884 in all |
+| `model` | model_agreement | 211, 286, 236 |
+| `ramp` | function_typical, function, power | 168, 165, 154 |
+| `dac` | dac_line | 44, 104, 53 |
+| `startup` | startup | 75, 66, 56 |
+| `enable` | reenable, reenable_fourth_conversion | 57, 57, 65 |
+| `logic` | arbiter_decision | 60, 56, 61 |
+| `warmup` | warmup | 52, 65, 51 |
+| `noise` | noise | 32, 52, 19 |
+| `stability` | phase_margin_dm, phase_margin_cm | 9, 18, 7 |
+| Faults `sign_from_wrong_grant` and `dac_units_on_wrong_bit` | their rows at every corner | 188 and 225 |
+| signoff/poisevtc.toml, every process | | 5329 |
+| `core` in signoff/vtc_core.toml | linearity | 57, 58, 55 |
+| signoff/vtc_core.toml, every process | | 185 |
+
+The model bench's figures include only its ngspice runs, not its Verilator build. The rest of the run (netlists, layout, the Tcl and model tests, signoff's own work) took near 30 CPU seconds. The trim search at ss, near 10 minutes in series, sets the elapsed time.
 
 ## Make targets
 
@@ -154,7 +186,7 @@ model/poisevtc.sv is a real-number SystemVerilog model of the macro. Its ports a
 
 While trk is high, each capacitor settles with TAU_TRACK towards vcm plus or minus GAIN times half the differential input, where vcm is VCM_RATIO of the supply. The held level is clipped to the rails. When win rises, each side ramps down at I_SINK[code] (1 + LAMBDA_SINK (v - v_trip)) / C until it reaches TRIP_RATIO of the supply, and its done follows DELAY later. A side that has not finished by the time win falls has no pulse, and its capacitor keeps the level its ramp has reached. outp and outn rise OUT_DELAY after their done and fall when trk rises, where the done latches of the macro drop them when win falls, TRK_CLOSE less WIN_FALL earlier. No measurement uses the falling edges. trk and win come from clk and en through the gating of clockgen, so en can also rise or fall within a window. The sink current approaches each new value with WARM_TAU after en rises or the trim code changes, and the internal signal valid is low for the first three conversions after either. Edges are scheduled with real delays on a 1 fs grid, so a time difference is rounded by at most 1 fs.
 
-tcl/model_fit.tcl is the `model` bench. At its corner it runs the bias at every code (the DAC line I = Iu (Nb + code)), the core at codes 6 and 25 with their own bias, sampler, clock generator and arbiter (capacitance from the charge into each capacitor, sink current from the ramp times of two start levels, the sink's rise with level, trip and delay of each side), and the buffer and sampler over one track phase loaded by the core (A and its settling). It writes the parameter file, builds the runner, runs the model at every code, picks the code nearest 40 ps/mV and runs the whole macro there on transistors. It prints each parameter, both gains and `gain_error_pct`, which the `model_agreement` row holds to 2%. The fit keeps its parameter file in build/model/CORNER for the records and for your own system benches.
+tcl/model_fit.tcl is the `model` bench. At its corner it runs the bias at every code from benches/bias_codes.sp, the array that the `dac` bench judges (the DAC line I = Iu (Nb + code)), the core at codes 6 and 25 with their own bias, sampler, clock generator and arbiter (capacitance from the charge into each capacitor, sink current from the ramp times of two start levels, the sink's rise with level, trip and delay of each side), and the buffer and sampler over one track phase loaded by the core (A and its settling). It writes the parameter file, builds the runner, runs the model at every code, picks the code nearest 40 ps/mV and runs the whole macro there on transistors, from its operating point with one discarded conversion. It prints each parameter, both gains and `gain_error_pct`, which the `model_agreement` row holds to 2%. The fit keeps its parameter file in build/model/CORNER for the records and for your own system benches.
 
 model/poisevtc_tb.sv checks the model against its closed form with the default parameters, and stops with an error at the first miss. model/poisevtc_run.sv runs a list of conversions for the fit. It takes its parameter overrides from a file named poisevtc_params.svh, found through `+incdir` when it is verilated, with named overrides such as `.GAIN(0.93),` and no comma after the last one. model/poisevtc_params_tt.svh is the tt example.
 
@@ -179,8 +211,8 @@ and at the end `conversions = N`. dt_ps is t(outp) minus t(outn), and tp_ps is t
 |---|---|
 | xschem | Leaf schematics and symbols (bias, ota, cmfb, fbnet, sampler, vtc_core, arbiter, clockgen), and the top-level symbol and schematic, poisevtc, for placing the macro |
 | spice | The simulated top level, poisevtc.spice, which instantiates the leaves and carries the estimated wire loads. xschem/poisevtc.sch must match it, which `make topcheck` checks |
-| benches | ngspice testbenches and their Tcl post scripts, crossings.toml, which adds the crossings of the ranges for runs outside CI, and records.toml with records.tcl, which add the gain and conversion benches for the records and print their tables |
-| tcl | Pulse-pair measurement, the trim procedure, the gain at one code, the model fit and records, and the top-level check |
+| benches | ngspice testbenches and their Tcl post scripts, solver.sp with the whole-macro transients' solver settings, bias_codes.sp with the 32-code bias array of the `dac` bench and the model fit, crossings.toml, which adds the crossings of the ranges for runs outside CI, and records.toml with records.tcl, which add the gain and conversion benches for the records and print their tables |
+| tcl | Pulse-pair measurement, the operating-point checks, the trim procedure, the gain at one code, the model fit and records, the top-level check, and cpu_report.tcl, which `make test` runs after each configuration to print its CPU seconds by bench |
 | model | The behavioural model, its testbench, the runner for the fit and the tt example of its parameter file |
 | tests | Tests of the Tcl code and the model runner, with their inputs in tests/cases, and the planted-fault patches in tests/faults |
 | signoff | The sign-off configuration, the locked limits and the pending list |
