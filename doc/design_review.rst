@@ -330,7 +330,9 @@ Transient solver settings (fault 21)
 
    Each setting was run with ``signoff sim`` on the macro configuration
    (core extracted, netlists of commit c6d2295), one run per bench and
-   corner, at most four at once on the 8 cores. The trimmed codes were run
+   corner, at most four at once on the 8 cores: ``signoff sim
+   signoff/poisevtc.toml BENCH --corner C`` for BENCH ramp, trim, offset and
+   model and C tt, ss and ff, before the change and after it. The trimmed codes were run
    as copies of benches/ramp.sp with ``.param trim_code`` after the harness
    and the setting's ``.options`` line, through a scratch configuration that
    includes signoff/poisevtc.toml. The reference is the same ramp at a
