@@ -350,3 +350,41 @@ that falls with temperature, and with the slow corner, is the lever.
 The share is not in the design yet. It must be drawn into the bias with the
 cascodes, and its noise, trim codes at every corner and drift must be run
 before it replaces the PTAT line.
+
+Larger time steps at the default truncation tolerance
+-----------------------------------------------------
+
+The whole-macro transients first stepped at most 0.1 ns. A largest step of
+0.5, 1 or 2 ns alone, at reltol 1e-4, moved the ramp's linearity at tt from
+0.027% to 0.109, 0.111 and 0.091% of span, and a 0.2 ns step stopped the run
+with a timestep too small at 4 us. KLU with a 1 ns step and reltol 1e-5 held
+tt, ff and ss on code 12, but moved ss on code 25 by 0.014% of span against a
+0.1 ns, reltol 1e-6 run, with steps up to 4 ps off (``ramp`` bench, core
+extracted, netlists of commit c6d2295). The cause was the truncation-error
+tolerance at the logic edges, not the largest step, since 1 ns and 0.5 ns
+gave the same steps. trtol 3 with reltol 1e-5 brought it to 0.006% and
+1.8 ps, and benches/solver.sp carries it with a 5 ns step. Against the old
+0.1 ns, reltol 1e-4 run, which is itself 0.011% off the reference there, the
+linearity at ss on code 25 still moves 0.0165% of span, more than the 0.01%
+the comparison allows, and this stands in signoff/pending.
+
+Capacitor charge on a coarse time step
+--------------------------------------
+
+With the 5 ns largest step in the ``model`` bench's core run, ``meas integ``
+read the charge into each capacitor 0.50% low at tt, because it sums the
+saved points by the trapezoid rule. The fitted capacitance and sink current
+both fell by that much, so the model's gain held, but the printed parameters
+did not. The core run keeps a 0.5 ns largest step, which reads 0.017% low
+against a 0.1 ns, reltol 1e-6 run (core extracted, netlists of commit
+c6d2295).
+
+Noise bench plots after extra operating points
+----------------------------------------------
+
+The first bisection for the detector's trip in the ``noise`` bench added
+seven operating points, which renumbered ngspice's plots, so the bench read
+its noise spectra from the wrong plots. Each analysis's plot is now taken by
+name from ``$curplot`` as it finishes. A grid of 10 points a decade in place
+of 20 was tried next and moved the sink term by 1.14% at tt, more than the
+1% allowed, so the grid stays at 20.

@@ -76,7 +76,7 @@ The DAC fault moves the model. The `dac` bench runs the same 32-code bias array 
 
 Both plots come from the `ramp` bench at tt in the CI run of commit c8fda46 (core extracted), drawn by doc/plot_ramp.py from its waveform file.
 
-The [datasheet](doc/datasheet.rst) gives every figure with its source and run, with the gain drift across temperature after a 27 C trim, the gain against every trim code, the sensitivities and the model's parameters. Open items stand in [signoff/pending](signoff/pending) with their reason: the untrimmed gain spread, a stretch row whose best figure and three design attempts are in [doc/failures.rst](doc/failures.rst), and the architecture's track-phase figures, which the 10.6 kOhm sampler resistors have overtaken. The crossings of the specification's ranges, the sample after a full-scale jump and the runs for each design-review fault are recorded in doc/design_review.rst with the commands that made them.
+The [datasheet](doc/datasheet.rst) gives every figure with its source and run, with the gain drift across temperature after a 27 C trim, the gain against every trim code, the sensitivities and the model's parameters. Open items stand in [signoff/pending](signoff/pending) with their reason: the untrimmed gain spread, a stretch row whose best figure and three design attempts are in [doc/failures.rst](doc/failures.rst), the architecture's track-phase figures, which the 10.6 kOhm sampler resistors have overtaken, and the solver comparison's one miss, at ss on code 25. The crossings of the specification's ranges, the sample after a full-scale jump and the runs for each design-review fault are recorded in doc/design_review.rst with the commands that made them.
 
 ## Layout
 
@@ -114,7 +114,7 @@ You need these on the machine:
 | The sky130A PDK under $PDK_ROOT | Devices, models and standard cells |
 | Python 3 with matplotlib, and a Python with the klayout module | doc/plot_ramp.py and doc/plot_layout.py, which draw the README's pictures; the tests do not use them |
 
-signoff runs ngspice with `set ngbehavior=hsa`, which the kit's models need. A bench deck run by hand without it gave a sink ramp near 10% steeper at tt, so put that line in a `.spiceinit` beside such a deck. signoff runs every simulation at `reltol=1e-4` with gear integration. The whole-macro transients (`ramp`, `offset`, `trim`, the `model` bench's runs, `conversion` and `settling`) also include benches/solver.sp, which sets KLU, reltol 1e-5, trtol 3 and a 5 ns largest step. That holds every time difference of the ramp within 2 ps of a run at reltol 1e-6 and a 0.1 ns step at tt, ss and ff, at near twice the speed of the 0.1 ns runs that the benches made before. Keep KLU out of `.noise` decks, which it breaks. The comparison is recorded in doc/design_review.rst. The `ramp`, `offset` and `model` benches start from the operating point and discard one conversion or none, and tcl/operating_point.tcl fails such a run when ngspice did not find its operating point or the reference at t = 0 is more than 0.02% off its settled value.
+signoff runs ngspice with `set ngbehavior=hsa`, which the kit's models need. A bench deck run by hand without it gave a sink ramp near 10% steeper at tt, so put that line in a `.spiceinit` beside such a deck. signoff runs every simulation at `reltol=1e-4` with gear integration. The whole-macro transients (`ramp`, `offset`, `trim`, the `model` bench's runs, `conversion` and `settling`) also include benches/solver.sp, which sets KLU, reltol 1e-5, trtol 3 and a 5 ns largest step. That holds every time difference of the ramp within 2 ps of a run at reltol 1e-6 and a 0.1 ns step at tt, ss and ff, at near twice the speed of the 0.1 ns runs that the benches made before (`ramp` bench at each corner's trimmed code, core extracted, netlists of commit c6d2295). The linearity at ss on code 25 moves 0.0165% of span from the old 0.1 ns run, more than the 0.01% that the comparison allows, and stands in signoff/pending. Keep KLU out of `.noise` decks, which it breaks. The comparison is recorded in doc/design_review.rst. The `ramp`, `offset` and `model` benches start from the operating point and discard one conversion or none, and tcl/operating_point.tcl fails such a run when ngspice did not find its operating point or the reference at t = 0 is more than 0.02% off its settled value.
 
 ## Getting started
 
