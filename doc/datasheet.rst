@@ -53,8 +53,9 @@ Pins
        window closes.
    * - sign
      - output
-     - High when vinp is above vinn. Valid from the later pulse until the next
-       window opens.
+     - High when vinp is above vinn. Valid from the rising edge of clk until
+       the next window opens. When the pulses are close it settles after the
+       later pulse, so sample it when clk rises.
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V.
@@ -100,7 +101,9 @@ capacitors, and each capacitor ramps down at about 21 mV/ns (tt) from its sample
 until its detector trips. The trip sets that side's done latch, which raises
 its pulse and steers its own sink back to its dummy, so the capacitor comes to
 rest just below the trip. The arbiter latches which side tripped first, and
-sign is valid from the later pulse. When clk rises, win falls and clears the
+sign follows the earlier pulse by the arbiter's delay (0.72 ns at +100 mV in
+the table below), so when the pulses are closer than that it settles after the
+later one. Sample it when clk rises. When clk rises, win falls and clears the
 done latches and both pulses, and trk closes the sampler again.
 
 .. list-table:: One conversion at +100 mV, tt, code 12, core extracted
@@ -644,8 +647,10 @@ shares with the capacitor when the window opens. The two codes give units
 
 The model does not carry the macro's own nonlinearity beyond the sink's rise
 with level, and it has no mismatch, noise or supply dependence of the bias.
-Use it for gain, timing and sign, and the transistor figures for linearity,
-offset and noise.
+Use it for gain, pulse timing and the sign that the rising clk samples, and
+the transistor figures for linearity, offset and noise. The model raises sign
+together with the earlier pulse, while the macro's sign comes later through the
+arbiter's delay cell and latch.
 
 A planted slip in the trim DAC's wiring (half of the bit-4 units on the bit-3
 line) moves the model's DAC line, and the model then missed the transistors by

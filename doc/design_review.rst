@@ -6,7 +6,8 @@ specification and the plan. Each fault below was worked as a concrete case and
 its fix is in the plan. The last column names the bench or run in this project
 that shows the fault is gone, and what it printed. A run that CI does not make
 is named as a make command or a ``signoff sim`` call, and its result is recorded
-here with the corner and the date of the netlists it ran on.
+here with the corner and the date of the netlists it ran on. The row without
+a number is a finding on the built macro's documents, not on the plan.
 
 .. list-table::
    :header-rows: 1
@@ -181,6 +182,12 @@ here with the corner and the date of the netlists it ran on.
        that moved more than the criterion allows against the 0.1 ns run and
        why. ``.ci/run`` prints 5541 CPU seconds, 92.4 minutes, for a clean
        clone of commit 976bb17, under the 100-minute aim.
+   * - —
+     - The documents gave sign as valid from the later pulse; it settles after
+       it when the pulses are closer than the arbiter's delay.
+     - minor
+     - They now say to sample sign when clk rises.
+     - None: benches read sign where tracking starts.
 
 Runs made outside CI
 --------------------

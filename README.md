@@ -22,7 +22,7 @@ Every block is an xschem schematic, simulated with junction areas and estimated 
 | en | input | High enables the macro. Low removes all bias, holds the start-up off, pulls every bias gate and floating node to a rail, and holds outp, outn and sign low |
 | trim0 to trim4 | input | Static trim code of the sink current, trim4 the MSB, default 12 (01100). The gain falls as the code rises |
 | outp, outn | output | Pulse pair. Each rises when its side's detector trips and falls when the window closes |
-| sign | output | High when vinp is above vinn. Valid from the later pulse until the next window |
+| sign | output | High when vinp is above vinn. Valid from the rising edge of clk until the next window opens. When the pulses are close it settles after the later pulse, so sample it when clk rises |
 | vdd, vss | supply | 1.62 to 1.98 V, -40 to 85 C |
 
 The time difference is t(outp) minus t(outn). The first three conversions after power-up, enable or a trim change are not valid, while the bias and the sinks' low-passed gate line settle. From the fourth, the reference current is within 0.2% of its settled value at every corner (the `warmup` row).
@@ -76,7 +76,7 @@ The DAC fault moves the model. The `dac` bench runs the same 32-code bias array 
 
 Both plots come from the `ramp` bench at tt in the CI run of commit c8fda46 (core extracted), drawn by doc/plot_ramp.py from its waveform file.
 
-The [datasheet](doc/datasheet.rst) gives every figure with its source and run, with the gain drift across temperature after a 27 C trim, the gain against every trim code, the sensitivities and the model's parameters. Open items stand in [signoff/pending](signoff/pending) with their reason: the untrimmed gain spread, a stretch row whose best figure and three design attempts are in [doc/failures.rst](doc/failures.rst), the architecture's track-phase figures, which the 10.6 kOhm sampler resistors have overtaken, and the solver comparison's one miss, at ss on code 25. The crossings of the specification's ranges, the sample after a full-scale jump and the runs for each design-review fault are recorded in doc/design_review.rst with the commands that made them.
+The [datasheet](doc/datasheet.rst) gives every figure with its source and run, with the gain drift across temperature after a 27 C trim, the gain against every trim code, the sensitivities and the model's parameters. Open items stand in [signoff/pending](signoff/pending) with their reason: the untrimmed gain spread, a stretch row whose best figure and three design attempts are in [doc/failures.rst](doc/failures.rst), the architecture's track-phase figures, which the 10.6 kOhm sampler resistors have overtaken, the architecture's timing of sign, and the solver comparison's one miss, at ss on code 25. The crossings of the specification's ranges, the sample after a full-scale jump and the runs for each design-review fault are recorded in doc/design_review.rst with the commands that made them.
 
 ## Layout
 
