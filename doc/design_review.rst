@@ -109,7 +109,9 @@ a number is a finding on the built macro's documents, not on the plan.
        README with the CPU seconds of each bench and configuration: 5541 CPU
        seconds (92.4 minutes) and 851 s on 8 cores for a clean clone of
        commit 976bb17, within the 30-minute aim and the 120-minute budget
-       (fault 21).
+       (fault 21). A clean clone of commit 6a3bf88, with the same benches,
+       took 7972 CPU seconds (132.9 minutes) on a slower host, over the
+       budget, and stands in signoff/pending as ``ci_time``.
    * - 11
      - Noise table understated once referred through A.
      - minor
