@@ -111,7 +111,9 @@ a number is a finding on the built macro's documents, not on the plan.
        commit 976bb17, within the 30-minute aim and the 120-minute budget
        (fault 21). A clean clone of commit 6a3bf88, with the same benches,
        took 7972 CPU seconds (132.9 minutes) on a slower host, over the
-       budget, and stands in signoff/pending as ``ci_time``.
+       budget, and a fresh clone of commit 0ddc332 took 6959 CPU seconds
+       (116.0 minutes) on the same host, within the budget and over the aim.
+       Both stand in signoff/pending as ``ci_time``.
    * - 11
      - Noise table understated once referred through A.
      - minor

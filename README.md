@@ -76,7 +76,7 @@ The DAC fault moves the model. The `dac` bench runs the same 32-code bias array 
 
 Both plots come from the `ramp` bench at tt in the CI run of commit c8fda46 (core extracted), drawn by doc/plot_ramp.py from its waveform file.
 
-The [datasheet](doc/datasheet.rst) gives every figure with its source and run, with the gain drift across temperature after a 27 C trim, the gain against every trim code, the sensitivities and the model's parameters. Open items stand in [signoff/pending](signoff/pending) with their reason: the CI time of the last clean-clone run, the untrimmed gain spread, a stretch row whose best figure and three design attempts are in [doc/failures.rst](doc/failures.rst), the architecture's track-phase figures, which the 10.6 kOhm sampler resistors have overtaken, the architecture's timing of sign, and the solver comparison's one miss, at ss on code 25. The crossings of the specification's ranges, the sample after a full-scale jump and the runs for each design-review fault are recorded in doc/design_review.rst with the commands that made them.
+The [datasheet](doc/datasheet.rst) gives every figure with its source and run, with the gain drift across temperature after a 27 C trim, the gain against every trim code, the sensitivities and the model's parameters. Open items stand in [signoff/pending](signoff/pending) with their reason: the CI time of the last two clean-clone runs, the untrimmed gain spread, a stretch row whose best figure and three design attempts are in [doc/failures.rst](doc/failures.rst), the architecture's track-phase figures, which the 10.6 kOhm sampler resistors have overtaken, the architecture's timing of sign, and the solver comparison's one miss, at ss on code 25. The crossings of the specification's ranges, the sample after a full-scale jump and the runs for each design-review fault are recorded in doc/design_review.rst with the commands that made them.
 
 ## Layout
 
@@ -133,7 +133,7 @@ To run the tests (the netlists, the top-level check, `make layout`, the Tcl test
 make test
 ```
 
-CI runs the same command from `.ci/run`, after printing signoff/pending, and ends by printing the CPU time (user and system of every process) and the elapsed time of the whole run. `make test` prints the CPU seconds of each configuration and of each bench's ngspice runs, which every deck records at its end from /proc. The CI run of commit 976bb17 in a clean clone with an empty HOME and the shared lock beside it took 5541 CPU seconds (92.4 minutes) and 851 s of elapsed time on 8 cores, and ended SIGNOFF PASS for both poisevtc and vtc_core with every planted fault caught. A fresh clone of commit 547fd7f with nothing beside it (so signoff compared no lock) gave the same figures and verdicts in 4901 CPU seconds (81.7 minutes) and 750 s. A clean clone of commit 6a3bf88, whose benches and netlists are the same, gave the same verdicts in 7972 CPU seconds (132.9 minutes) and 1198 s on a slower host, where the `logic` bench's ngspice at tt took 74 s, and 67.4 s when run alone (`signoff sim signoff/poisevtc.toml logic --corner tt` on a clone of commit 7e76959, schematic), against 60 s in the CI of commit 976bb17. That miss stands in signoff/pending. The budget is 120 CPU minutes (aim 100), so that a machine with 2 cores finishes within CI's 120 minutes, and 20 minutes on 8 cores.
+CI runs the same command from `.ci/run`, after printing signoff/pending, and ends by printing the CPU time (user and system of every process) and the elapsed time of the whole run. `make test` prints the CPU seconds of each configuration and of each bench's ngspice runs, which every deck records at its end from /proc. The CI run of commit 976bb17 in a clean clone with an empty HOME and the shared lock beside it took 5541 CPU seconds (92.4 minutes) and 851 s of elapsed time on 8 cores, and ended SIGNOFF PASS for both poisevtc and vtc_core with every planted fault caught. A fresh clone of commit 547fd7f with nothing beside it (so signoff compared no lock) gave the same figures and verdicts in 4901 CPU seconds (81.7 minutes) and 750 s. A clean clone of commit 6a3bf88, whose benches and netlists are the same, gave the same verdicts in 7972 CPU seconds (132.9 minutes) and 1198 s on a slower host, where the `logic` bench's ngspice at tt took 74 s, and 67.4 s when run alone (`signoff sim signoff/poisevtc.toml logic --corner tt` on a clone of commit 7e76959, schematic), against 60 s in the CI of commit 976bb17. A fresh clone of commit 0ddc332 with nothing beside it, on the same host, gave the same verdicts in 6959 CPU seconds (116.0 minutes) and 1067 s, within the budget and over the aim. Both runs stand in signoff/pending. The budget is 120 CPU minutes (aim 100), so that a machine with 2 cores finishes within CI's 120 minutes, and 20 minutes on 8 cores.
 
 | Bench or configuration | Rows | ngspice CPU s at tt, ss, ff (CI of commit 976bb17) |
 |---|---|---|
